@@ -1,0 +1,48 @@
+luntri carrier testbench
+.include spice/luntri_core.spice
+.include spice/luntri.spice
+
+* Run length is a count of carrier periods at the slowest allowed carrier.
+.param periods=12 fslow=140k tramp=2u
+.param tstop={tramp + 3u + periods/fslow}
+
+* supply, ramped from zero so the start is a real power-up
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* reference: 1 uA sink with its source impedance
+iref iref 0 1u
+rref iref 0 100meg
+cref iref 0 1p
+
+* trim at mid code through buffer cells
+vcode0 code0 0 0
+vcode1 code1 0 pwl(0 0 {tramp} {vdd})
+xbuf0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbuf1 code0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbuf2 code0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbuf3 code0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbuf4 code0 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbuf5 code1 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 iref trim0 trim1 trim2 trim3 trim4 trim5 iout sq luntri
+
+* PWM comparator input
+vsense iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cload iout 0 200f
+
+* sq into a flip-flop D pin
+xflop 0 sq 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+csq sq 0 20f
+
+.control
+save i(vsense) v(sq) i(vdd)
+tran 10n {tstop} 0 20n
+let iout = i(vsense)
+let sq = v(sq)
+let idd = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata carrier.txt iout sq idd
+.endc
+.end

@@ -1,0 +1,5 @@
+output_mirror bench placeholder
+.control
+echo "placeholder = 0"
+.endc
+.end

@@ -1,0 +1,5 @@
+schmitt bench placeholder
+.control
+echo "placeholder = 0"
+.endc
+.end

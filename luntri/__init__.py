@@ -1,0 +1,1 @@
+"""Measurement and post-processing for the luntri triangular-current carrier."""

@@ -1,0 +1,54 @@
+* luntri translinear loop
+.subckt translinear_loop vdd vss vtri iref1 iref2 itun icas dump tri_gate ic_gate idn
+
+* translinear devices
+* Inversion levels use I_SH = 0.30 uA per square, extracted from the kit at L = 2 um.
+* K = (S2*S4)/(S1*S3) is 1.84 drawn and about 1.7 in simulation, with the cascodes.
+XM1 iref1 iref2 s1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; i_f 0.10 at I_ref
+XM2 d2 iref2 s2 vss sky130_fd_pr__nfet_01v8 W=47 L=2 ad=13.63 as=13.63 pd=94.58 ps=94.58 ; sets K, 200 kHz at typical
+XM3 itun vtri s2 vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; i_f 0.04, keeps M7 saturated at 2 uA
+XM4 tri_gate vtri s1 vss sky130_fd_pr__nfet_01v8 W=400 L=2 ad=116 as=116 pd=800.58 ps=800.58 ; i_f 0.10 at the 6 uA mean
+XM2B d2b iref2 s2 vss sky130_fd_pr__nfet_01v8 W=47 L=2 ad=13.63 as=13.63 pd=94.58 ps=94.58 ; twin of M2, sinks I_C from V_TRI
+
+* I_C cascodes
+* M2 and M2B drains are held at the same level, independent of vdd. Without them
+* the drain voltages differ by up to 0.6 V at 1.95 V and the down current runs 10% low.
+XMC2 ic_gate icas d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, V_DS2 near 150 mV
+XMC2B idn icas d2b vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of MC2
+XMB icas icas s2 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dense diode, cascode gate rides on S2
+
+* level shifters
+XM5 iref2 iref2 vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; i_f 5.6, V_S1 near 160 mV
+XM6 s1 iref1 vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; saturated at 15 uA on V_S1
+XM7 s2 itun vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; saturated at 3 uA on V_S2
+
+* dump replica
+* The dumps sit at V_TRI mid-ramp, because no follower amplifier fits at V_TRI = 0.7 V on 1.4 V.
+XM4R dump dump s1 vss sky130_fd_pr__nfet_01v8 W=96 L=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; M4 density at 6.25 uA for 1.5 uA
+
+* mirror diodes
+XM8 ic_gate ic_gate vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; weak inversion, 1.8% copy sigma
+XM9 tri_gate tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58 ; weak inversion at 13 uA
+
+* follower compensation
+XCC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 ; 1.1 pF dominant pole on D1
+XRZ1 iref1 c1 vss sky130_fd_pr__res_high_po_0p35 l=25 ; 26 kohm zero near the S1 pole
+XCC3 c3 vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 ; same on D3
+XRZ3 itun c3 vss sky130_fd_pr__res_high_po_0p35 l=25
+
+* wire load
+Cw_s1 s1 vss 20f
+Cw_s2 s2 vss 15f
+Cw_g1 iref2 vss 10f
+Cw_iref1 iref1 vss 5f
+Cw_itun itun vss 5f
+Cw_c1 c1 vss 3f
+Cw_c3 c3 vss 3f
+Cw_ic ic_gate vss 8f
+Cw_d2 d2 vss 3f
+Cw_d2b d2b vss 3f
+Cw_icas icas vss 5f
+Cw_tri tri_gate vss 10f
+Cw_dump dump vss 5f
+Cw_vtri vtri vss 20f
+.ends translinear_loop
