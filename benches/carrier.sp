@@ -5,6 +5,7 @@ luntri carrier testbench
 * Run length is a count of carrier periods at the slowest allowed carrier.
 .param periods=12 fslow=140k tramp=2u
 .param tstop={tramp + 3u + periods/fslow}
+.csparam tstop={tstop}
 
 * supply, ramped from zero so the start is a real power-up
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -37,7 +38,7 @@ csq sq 0 20f
 
 .control
 save i(vsense) v(sq) i(vdd)
-tran 10n {tstop} 0 20n
+tran 10n $&tstop 0 20n
 let iout = i(vsense)
 let sq = v(sq)
 let idd = -i(vdd)

@@ -28,10 +28,10 @@ xtrigger vdd 0 tri_gate ith ibias tdir tdirb sq schmitt_trigger
 .control
 save all @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]
 dc vtri 0.4 1.0 1m
-let top = -1
-meas dc top find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=13e-6
-if top > 0
-  alter vtri $&top
+let vtri_13ua = -1
+meas dc vtri_13ua find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=13e-6
+if vtri_13ua > 0
+  alter vtri $&vtri_13ua
   op
   let m2 = v(xloop.d2) - v(xloop.s2) - @m.xloop.xm2.msky130_fd_pr__nfet_01v8[vdsat]
   let mc2 = v(ic_gate) - v(xloop.d2) - @m.xloop.xmc2.msky130_fd_pr__nfet_01v8[vdsat]

@@ -1,7 +1,8 @@
 luntri follower loop stability testbench
 * Each follower loop is driven by an AC current at its high-impedance node (D1
-* or D3). The source voltage it regulates (S1 or S2) then follows
-* -(1/g_ms)*T/(1+T), so T is recovered from the response normalised at 1 kHz.
+* or D3). The source node that it regulates (S1 or S2) then moves by
+* -(T/(1+T))/g_s, where g_s = gm + gmbs + gds of M1 or M3 carries the loop's
+* return, so T follows from the response without breaking the loop.
 
 vdd vdd 0 {vdd}
 iref iref 0 1u
@@ -33,48 +34,52 @@ iinj3 0 itun dc 0 ac 0
 .control
 save all @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]
 dc vtri 0.4 0.95 1m
-meas dc v2 find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=2e-6
-meas dc v10 find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=10e-6
-let levels = vector(2)
-let levels[0] = v2
-let levels[1] = v10
-let k = 0
-while k < 2
-  let level = levels[k]
-  alter vtri $&level
-  let node = 1
-  while node < 3
-    if node = 1
+let found2 = -1
+let found10 = -1
+meas dc found2 find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=2e-6
+meas dc found10 find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=10e-6
+if found2 < 0 or found10 < 0
+  echo "stability: I_tri does not reach 2 and 10 uA over the V_TRI sweep"
+  quit 1
+end
+set levels = ( "$&found2" "$&found10" )
+
+foreach level $levels
+  alter vtri $level
+  foreach loop 1 3
+    op
+    if $loop = 1
+      let gsource = @m.xloop.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xloop.xm1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xloop.xm1.msky130_fd_pr__nfet_01v8[gds]
       alter iinj1 ac = 1
       alter iinj3 ac = 0
     else
+      let gsource = @m.xloop.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xloop.xm3.msky130_fd_pr__nfet_01v8[gmbs] + @m.xloop.xm3.msky130_fd_pr__nfet_01v8[gds]
       alter iinj1 ac = 0
       alter iinj3 ac = 1
     end
+    set gs = "$&gsource"
+
     ac dec 40 1k 1g
-    if node = 1
-      let h = v(xloop.s1)
+    if $loop = 1
+      let closed = -$gs * v(xloop.s1)
     else
-      let h = v(xloop.s2)
+      let closed = -$gs * v(xloop.s2)
     end
-    let hn = 0.999999 * h / h[0]
-    let t = hn / (1 - hn)
-    let tdb = db(t)
-    let tph = 180 / pi * ph(t)
-    let fc = -1
-    meas ac fc when tdb=0 fall=1
-    if fc > 0
-      meas ac phase find tph at=fc
-      let margin = 180 - abs(phase)
-      let fcm = fc / 1e6
+    let gain = closed / (1 - closed)
+    let gain_db = db(gain)
+    let gain_phase = 180 / pi * cph(gain)
+    let cross = -1
+    meas ac cross when gain_db=0 fall=1
+    if cross > 0
+      meas ac phase_at find gain_phase at=cross
+      let margin = 180 + phase_at
+      let cross_mhz = cross / 1e6
       echo "phase_margin_deg = $&margin"
-      echo "crossover_mhz = $&fcm"
+      echo "crossover_mhz = $&cross_mhz"
     else
-      echo "stability: no unity-gain crossover for loop $&node"
+      echo "stability: no unity-gain crossover for the loop at M$loop"
     end
-    let node = node + 1
   end
-  let k = k + 1
 end
 .endc
 .end

@@ -15,7 +15,7 @@ XM2B d2b iref2 s2 vss sky130_fd_pr__nfet_01v8 W=47 L=2 ad=13.63 as=13.63 pd=94.5
 * the drain voltages differ by up to 0.6 V at 1.95 V and the down current runs 10% low.
 XMC2 ic_gate icas d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, V_DS2 near 150 mV
 XMC2B idn icas d2b vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; twin of MC2
-XMB icas icas s2 vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dense diode, cascode gate rides on S2
+XMB icas icas s2 vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; i_f 3 at 0.5 uA, leaves 90 mV on MC2 at slow_cold
 
 * level shifters
 XM5 iref2 iref2 vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; i_f 5.6, V_S1 near 160 mV

@@ -1,0 +1,49 @@
+luntri start-up testbench
+.include spice/luntri_core.spice
+.include spice/luntri.spice
+
+* Run length is the start-up limit plus a count of periods at the slowest allowed carrier.
+.param tramp=10u periods=4 fslow=140k
+.param tstop={tramp + 20u + periods/fslow}
+.csparam tstop={tstop}
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* reference
+iref iref 0 1u
+rref iref 0 100meg
+cref iref 0 1p
+
+* mid code
+vcode0 code0 0 0
+vcode1 code1 0 pwl(0 0 {tramp} {vdd})
+xbuf0 code0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbuf1 code0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbuf2 code0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbuf3 code0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbuf4 code0 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbuf5 code1 0 0 vdd vdd trim5 sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 iref trim0 trim1 trim2 trim3 trim4 trim5 iout sq luntri
+
+* loads
+xload iout iout 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cload iout 0 200f
+xflop 0 sq 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+csq sq 0 20f
+
+.control
+save v(sq) v(vdd)
+tran 10n $&tstop 0 20n
+let half = v(vdd) / 2
+let level = half[length(half) - 1]
+let second = -1
+meas tran second when v(sq)=$&level cross=2 td=10u
+if second > 0
+  let osc = (second - 10e-6) * 1e6
+  echo "osc_us = $&osc"
+else
+  echo "startup: fewer than two sq transitions after the supply ramp"
+end
+.endc
+.end
