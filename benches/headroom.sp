@@ -27,7 +27,7 @@ xtrigger vdd 0 tri_gate ith ibias tdir tdirb sq schmitt_trigger
 
 .control
 save all @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]
-dc vtri 0.4 1.0 1m
+dc vtri 0.4 1.0 5m
 let vtri_13ua = -1
 meas dc vtri_13ua find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=13e-6
 if vtri_13ua > 0

@@ -1,5 +1,162 @@
-schmitt bench placeholder
+luntri Schmitt trigger: thresholds, decision delay and supply current
+
+* carrier slope in uA/us, chosen from the corner's supply:
+* 2.7 below 1.5 V (slow_cold), 3.2 below 1.9 V (typical), 3.3 above (fast_hot)
+.param slope = {vdd < 1.5 ? 2.7 : (vdd < 1.9 ? 3.2 : 3.3)}
+.param slow = {slope / 40}
+.param ipk = 12u
+
+* stimulus, seconds and amperes
+* One triangle is slowed down near each threshold for the static figures,
+* then two triangles at the carrier slope give the delays.
+.param t0 = 2u
+.param ia = 8.5u
+.param ib = 11.5u
+.param ic = 3.5u
+.param id = 0.5u
+.param t1 = {t0 + ia / slope}
+.param t2 = {t1 + (ib - ia) / slow}
+.param t3 = {t2 + (ipk - ib) / slope}
+.param t4 = {t3 + (ipk - ic) / slope}
+.param t5 = {t4 + (ic - id) / slow}
+.param t6 = {t5 + id / slope}
+.param t7 = {t6 + ipk / slope}
+.param t8 = {t7 + ipk / slope}
+.param t9 = {t8 + ipk / slope}
+.param t10 = {t9 + ipk / slope}
+.param tstop = {t10 + 1u}
+.csparam vdd_v = {vdd}
+.csparam slope_v = {slope}
+.csparam slow_v = {slow}
+.csparam t1_v = {t1}
+.csparam t2_v = {t2}
+.csparam t4_v = {t4}
+.csparam t5_v = {t5}
+.csparam t8_v = {t8}
+.csparam t9_v = {t9}
+.csparam t10_v = {t10}
+.csparam tstop_v = {tstop}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vtrig vdd vdd_t 0
+
+* I_tri as the trigger sees it
+* M9 stand-in with the other gate on tri_gate (output mirror) and M4's drain
+XM9 tri_m tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+Vm9 tri_m tri_gate 0
+XMO mo tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+Rmo mo 0 40k
+Cm4 tri_gate 0 120f
+Iin tri_gate 0 PWL(0 0 {t0} 0 {t1} {ia} {t2} {ib} {t3} {ipk} {t4} {ic} {t5} {id} {t6} 0
++ {t7} {ipk} {t8} 0 {t9} {ipk} {t10} 0)
+Rin tri_gate 0 100Meg
+
+* 1 uA feeds from the bias DAC
+Iith vdd ith 1u
+Rith vdd ith 100Meg
+Cith vdd ith 1p
+Iibias vdd ibias 1u
+Ribias vdd ibias 100Meg
+Cibias vdd ibias 1p
+
+* device under test
+Xdut vdd_t 0 tri_gate ith ibias dir dirb sq schmitt_trigger
+
+* current switch as the dir and dirb load
+Xsw vdd 0 vtri dump ic_gate idn dir dirb current_switch
+XM8 ic_gate ic_gate vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+Iic ic_gate 0 1u
+Iidn idn 0 1u
+Ridn idn 0 1Meg
+Vvtri vtri_s 0 0.6
+Rvtri vtri_s vtri 10k
+Vdump dump_s 0 0.6
+Rdump dump_s dump 10k
+
+* sq load
+xff 0 sq 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
+Csq sq 0 20f
+
 .control
-echo "placeholder = 0"
+set num_threads=1
+save v(dir) i(Vtrig) i(Vm9)
+tran 1n $&tstop_v 0 2n
+
+let vh = vdd_v / 2
+let ok = 1
+
+* rising state after power-up
+let dir_start = 0
+meas tran dir_start find v(dir) at=1u
+if dir_start < 0.9 * vdd_v
+  echo "schmitt: dir not high at power-up"
+  let ok = 0
+end
+
+* static thresholds on the slow segments
+let t_hi = 0
+let t_lo = 0
+meas tran t_hi when v(dir)=$&vh fall=1
+meas tran t_lo when v(dir)=$&vh rise=1
+let th_hi_ua = 1e6 * (8.5e-6 + slow_v * (t_hi - t1_v))
+let th_lo_ua = 1e6 * (3.5e-6 - slow_v * (t_lo - t4_v))
+if t_hi > t1_v and t_hi < t2_v and ok > 0
+  print th_hi_ua
+else
+  echo "schmitt: upper threshold not found"
+  let ok = 0
+end
+if t_lo > t4_v and t_lo < t5_v and ok > 0
+  print th_lo_ua
+else
+  echo "schmitt: lower threshold not found"
+  let ok = 0
+end
+
+* delays on the second triangle at the carrier slope
+* Delays start where the current in M9 crosses the threshold, since the copy
+* sees exactly that current. The lag of M9 behind the sink belongs to tri_gate
+* and is printed on its own below.
+let thv_hi = 1e-6 * th_hi_ua
+let thv_lo = 1e-6 * th_lo_ua
+let tc_hi = 0
+let tc_lo = 0
+let td_hi = 0
+let td_lo = 0
+meas tran tc_hi when i(Vm9)=$&thv_hi rise=1 td=$&t8_v
+meas tran tc_lo when i(Vm9)=$&thv_lo fall=1 td=$&t9_v
+meas tran td_hi when v(dir)=$&vh fall=1 td=$&t8_v
+meas tran td_lo when v(dir)=$&vh rise=1 td=$&t9_v
+let delay_ns = 1e9 * (td_hi - tc_hi)
+if ok > 0 and tc_hi > t8_v and td_hi > tc_hi - 100e-9 and td_hi < t9_v
+  print delay_ns
+else
+  echo "schmitt: upper delay not found"
+end
+let delay_ns = 1e9 * (td_lo - tc_lo)
+if ok > 0 and tc_lo > t9_v and td_lo > tc_lo - 100e-9 and td_lo < t10_v
+  print delay_ns
+else
+  echo "schmitt: lower delay not found"
+end
+
+* lag of the M9 current behind the sink at each threshold
+let lag_hi_ns = 1e9 * (tc_hi - t8_v) - 1e3 * th_hi_ua / slope_v
+let lag_lo_ns = 1e9 * (tc_lo - t9_v) - 1e3 * (12 - th_lo_ua) / slope_v
+if ok > 0 and tc_hi > t8_v and tc_lo > t9_v
+  print lag_hi_ns lag_lo_ns
+end
+
+* trigger supply over one carrier period
+let idd = 0
+meas tran idd avg i(Vtrig) from=$&t8_v to=$&t10_v
+let idd_ua = 1e6 * idd
+if idd > 0
+  print idd_ua
+else
+  echo "schmitt: supply current not found"
+end
 .endc
+
 .end

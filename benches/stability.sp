@@ -33,7 +33,7 @@ iinj3 0 itun dc 0 ac 0
 
 .control
 save all @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]
-dc vtri 0.4 0.95 1m
+dc vtri 0.4 0.95 5m
 let found2 = -1
 let found10 = -1
 meas dc found2 find v(vtri) when @m.xloop.xm4.msky130_fd_pr__nfet_01v8[id]=2e-6

@@ -5,10 +5,10 @@
 * Inversion levels use I_SH = 0.30 uA per square, extracted from the kit at L = 2 um.
 * K = (S2*S4)/(S1*S3) is 1.84 drawn and about 1.7 in simulation, with the cascodes.
 XM1 iref1 iref2 s1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; i_f 0.10 at I_ref
-XM2 d2 iref2 s2 vss sky130_fd_pr__nfet_01v8 W=47 L=2 ad=13.63 as=13.63 pd=94.58 ps=94.58 ; sets K, 200 kHz at typical
+XM2 d2 iref2 s2 vss sky130_fd_pr__nfet_01v8 W=51 L=2 ad=14.79 as=14.79 pd=102.58 ps=102.58 ; sets K, 200 kHz at typical
 XM3 itun vtri s2 vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; i_f 0.04, keeps M7 saturated at 2 uA
 XM4 tri_gate vtri s1 vss sky130_fd_pr__nfet_01v8 W=400 L=2 ad=116 as=116 pd=800.58 ps=800.58 ; i_f 0.10 at the 6 uA mean
-XM2B d2b iref2 s2 vss sky130_fd_pr__nfet_01v8 W=47 L=2 ad=13.63 as=13.63 pd=94.58 ps=94.58 ; twin of M2, sinks I_C from V_TRI
+XM2B d2b iref2 s2 vss sky130_fd_pr__nfet_01v8 W=51 L=2 ad=14.79 as=14.79 pd=102.58 ps=102.58 ; twin of M2, sinks I_C from V_TRI
 
 * I_C cascodes
 * M2 and M2B drains are held at the same level, independent of vdd. Without them
@@ -29,6 +29,14 @@ XM4R dump dump s1 vss sky130_fd_pr__nfet_01v8 W=96 L=2 ad=27.84 as=27.84 pd=192.
 * mirror diodes
 XM8 ic_gate ic_gate vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; weak inversion, 1.8% copy sigma
 XM9 tri_gate tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58 ; weak inversion at 13 uA
+
+* runaway guard
+* Far above the upper threshold I_C is too small to bring V_TRI back down, and a
+* supply ramp can leave V_TRI there. Above about 16 uA of I_tri the guard node
+* rises and MG3 discharges V_TRI until the ramp is back in range.
+XMG1 guard tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1:33 copy of M9
+XMG2 guard iref2 vss vss sky130_fd_pr__nfet_01v8 W=1.2 L=4 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; half of M5, 0.5 uA
+XMG3 vtri guard vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tens of uA once tripped
 
 * follower compensation
 XCC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 ; 1.1 pF dominant pole on D1
@@ -51,4 +59,5 @@ Cw_icas icas vss 5f
 Cw_tri tri_gate vss 10f
 Cw_dump dump vss 5f
 Cw_vtri vtri vss 20f
+Cw_guard guard vss 3f
 .ends translinear_loop
