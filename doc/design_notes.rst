@@ -59,8 +59,8 @@ With 0.5 pF on D1 and D3 alone, the two flipped-voltage-follower loops had
 16 to 29 degrees of phase margin, because the pole at S1 (and S2) sits close
 to the crossover. Each loop now has 1.1 pF of MIM in series with a 26 kohm
 poly resistor, whose zero cancels the source-node pole. The stability
-testbench gives 62 degrees or more at both ends of the ramp and every corner
-(schematic, with a stand-in bias mirror).
+testbench of `signoff run` gives 62 degrees or more at both ends of the ramp
+and every corner, on the schematic.
 
 Up copy ratio
 -------------
@@ -69,7 +69,8 @@ At first the up copy M8C was drawn equal to M8, and the duty cycle came out
 below 50%. A duty below 50% means the rising ramp is the faster one. The
 gate charge of M8 and M8C and the lag of the follower loops both come out
 of I_C on each reversal, and the up copy absorbs most of it. M8C is drawn at
-0.82 of M8, which brings the typical duty to 49.6%.
+0.78 of M8, which brings the typical duty cycle to 50.2% in the carrier
+testbench.
 
 Dumps held at V_TRI
 -------------------
@@ -87,6 +88,73 @@ Loop ratio above the planned range
 The plan expected K between 1.2 and 1.35. With the kit's I_SH, M3 and M4
 come out at W = 160 um and 400 um for i_f near 0.1, and their gates add
 about 3 pF to the 9 pF on V_TRI in weak inversion. The cascodes on M2 and
-the Schmitt delay take a few percent more. We set K = 1.84 drawn through
+the Schmitt delay take a few percent more. We set K = 1.99 drawn through
 the width of M2, which gives about 200 kHz at typical, rather than shrink
 M3 and M4 and move them towards moderate inversion.
+
+V_TRI stuck high after power-up
+-------------------------------
+
+The first whole carrier never oscillated. While the supply ramps, the gate
+line of the bias DAC (about 600 unit gates) draws its charging current
+through the reference diode, and every copy carries a multiple of its
+nominal current. G1 and the up current then run far too high and V_TRI is
+pushed up to about 1.1 V. Up there I_tri is hundreds of microamps, I_C is
+nearly zero, and the falling ramp would take milliseconds to come back. The
+translinear loop now has a guard. A 1:33 copy of I_tri (MG1) is compared
+with half of I_ref (MG2), and above about 16 uA of I_tri the guard node
+turns on MG3, which discharges V_TRI. The guard stays off over the normal
+ramp, where the copy never exceeds 0.33 uA.
+
+Schmitt trigger
+---------------
+
+Several first cuts of the trigger failed before the one that went in.
+
+* The copy's drain on the comparison node chattered at the upper threshold,
+  because the node's 1 V swing kicked tri_gate through the gate-drain
+  capacitance. A pMOS cascode with its gate at vss now sits between them.
+* Threshold devices of different widths (W = 8 um and 32 um against a 4 um
+  reference) put the upper threshold 9% high through model binning. Every
+  threshold is now built from identical 1 uA units.
+* A 500 kohm feedback resistor with a 1 uA load could not lift the gain
+  stage's output far enough, and dir came up low at power-up. The resistor
+  is now about 1.3 Mohm.
+* Cutting the 8 uA group off with a series switch let its units fall into
+  triode, and their gate charge moved ith by 15 mV. With the comparison node
+  unclamped as well, the delays were 445 ns and 138 ns. The group is now
+  steered to vdd while the current falls, and a pair of followers clamps
+  the comparison node.
+* Gain stages at 1 uA with W = 2 um, L = 2 um devices took 35 to 50 ns. They
+  now run at 2 uA with W = 1 um, L = 0.5 um devices, which gives 20 ns.
+* At slow_cold the cascode leaves the copy 0.3 V of V_SD against M9's
+  1.07 V, and the thresholds came out 4% high. The copy is drawn 1.7% wider
+  than M9.
+
+Bias DAC and output mirror
+--------------------------
+
+* The first cascode bias left the unit sources 58 mV of V_SD, so the weights
+  depended on the cascodes' V_SG. Narrow pfets have a much lower threshold
+  in this kit, which made bit 0 run 6% heavy (0.74 LSB of DNL). The cascode
+  is now 1 um wide per unit and its bias diode 1 um wide, which gives 0.19
+  to 0.24 V on the sources and a DNL of 0.014 LSB.
+* During the supply ramp the cascode gate was dragged up through the gate
+  capacitance and the bias leg took 8 us to pull it back at slow_cold.
+  Shorter cascodes (L = 0.5 um) and twice the bias current bring this to
+  5 us.
+* The output copy runs at about 0.2 V of V_SD against M9's diode voltage,
+  and drain-induced barrier lowering cost 3 to 5% of gain. The copy is drawn
+  4% wider than M9, with a bias diode that holds its V_SD near 0.2 V.
+
+Lag of tri_gate at the lower threshold
+--------------------------------------
+
+tri_gate carries the gates of M9, the trigger's copy and the output copy,
+about 1.4 pF in all, and M9's transconductance is small at 2 uA. M9's
+current therefore lags M4's by 33 to 37 ns at the lower threshold and by
+about 6 ns at the upper one (schmitt testbench, lag_lo_ns and lag_hi_ns).
+The trigger's decision delay is measured from M9's current, which is also
+the current that iout copies. Counted from M4's current, the turn at the
+lower threshold takes 42 to 46 ns. The model must take both delays from
+the same current copy as the slopes.

@@ -24,7 +24,7 @@ pending list of the sign-off configuration.
        frequency sigma past 5%.
      - critical
      - The down current comes from M2B, a twin of M2 on G1 and S2. The up
-       copy M8C is scaled to 0.82 of M8 to absorb the gate charge. The dumps
+       copy M8C is scaled to 0.78 of M8 to absorb the gate charge. The dumps
        sit at mid-ramp V_TRI, and cascodes MC2 and MC2B hold the drains of
        M2 and M2B alike.
      - carrier testbench (duty_cycle, slopes up and down) at every corner on
@@ -48,7 +48,7 @@ pending list of the sign-off configuration.
    * - R4
      - With K = 1 the typical carrier runs at 145 to 178 kHz.
      - major
-     - K = 1.84 drawn (about 1.7 with the cascodes), from the kit's n, the
+     - K = 1.99 drawn, from the kit's n, the
        gate load on V_TRI and the Schmitt delay, with the MIM kept at 9 pF.
      - freq_typical on the schematic. The extracted core is not drawn yet.
    * - R5

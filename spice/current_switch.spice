@@ -2,8 +2,8 @@
 .subckt current_switch vdd vss vtri dump ic_gate idn dir dirb
 
 * up copy of I_C
-* W is 0.82 of M8 to cancel the gate charge that M8 and M8C draw from I_C on
-* each ramp, together with the follower lag in the loop (duty 49.6% at typical).
+* W is 0.78 of M8 to cancel the gate charge that M8 and M8C draw from I_C on
+* each ramp, together with the follower lag in the loop (duty 50.2% at typical).
 XM8C up ic_gate vdd vdd sky130_fd_pr__pfet_01v8 W=94 L=2 ad=27.26 as=27.26 pd=188.58 ps=188.58
 
 * up steering

@@ -3,7 +3,7 @@
 
 * translinear devices
 * Inversion levels use I_SH = 0.30 uA per square, extracted from the kit at L = 2 um.
-* K = (S2*S4)/(S1*S3) is 1.84 drawn and about 1.7 in simulation, with the cascodes.
+* K = (S2*S4)/(S1*S3) is 1.99 drawn.
 XM1 iref1 iref2 s1 vss sky130_fd_pr__nfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; i_f 0.10 at I_ref
 XM2 d2 iref2 s2 vss sky130_fd_pr__nfet_01v8 W=51 L=2 ad=14.79 as=14.79 pd=102.58 ps=102.58 ; sets K, 200 kHz at typical
 XM3 itun vtri s2 vss sky130_fd_pr__nfet_01v8 W=160 L=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; i_f 0.04, keeps M7 saturated at 2 uA

@@ -23,10 +23,34 @@ The calibration state machine, the real-number model and the drawn core are not 
 
 ## Results
 
-Figures at typical (tt, 1.8 V, 27 C), mid code, from the schematic in ngspice. Each names the testbench of `signoff run signoff/luntri.toml` that made it.
+Figures from one `signoff run signoff/luntri.toml`, on the schematic in ngspice at mid code. Typical is tt, 1.8 V, 27 C; the worst corner is taken over typical, slow_cold (ss, 1.4 V, 0 C) and fast_hot (ff, 1.95 V, 70 C). Each figure names its testbench.
 
-| Row | Limit | Typical | Testbench |
-|---|---|---|---|
+| Row | Limit | Typical | Worst corner | Testbench |
+|---|---|---|---|---|
+| Frequency at mid code | 190 to 210 kHz | 197.4 kHz | | carrier |
+| Frequency at mid code, 0 C and 70 C | 140 to 280 kHz | 207.8 / 182.4 kHz | 152.8 kHz (slow_cold, 70 C) | carrier |
+| Peak-to-peak output current | 6.8 to 9.2 uA | 8.29 uA | 8.35 uA (slow_cold) | carrier |
+| Duty cycle | 48.5 to 51.5% | 50.2% | 51.0% (slow_cold) | carrier |
+| Deviation from a straight-line fit | at most 4% | 1.93% | | carrier |
+| Supply current | at most 60 uA | 39.1 uA | | carrier |
+| Frequency sigma over mean, 30 seeds | at most 5% | | 1.89% (slow_cold) | carrier |
+| Mismatch samples that oscillate | all | | 30 of 30 (slow_cold) | carrier |
+| Start-up after a 10 us supply ramp | at most 20 us | 1.6 us | 3.9 us (fast_hot) | startup |
+| Phase margin of the follower loops | at least 45 deg | 69.1 deg | 62.2 deg (fast_hot) | stability |
+| Frequency at 1.2 V (stretch) | 140 to 280 kHz | 77.0 kHz, missed | | carrier |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Typical | Worst corner | Testbench |
+|---|---|---|---|---|
+| Headroom with I_tri at 13 uA | at least 50 mV | 94.6 mV | 90.0 mV (slow_cold) | headroom |
+| Schmitt decision delay | at most 50 ns | 19.6 ns | 22.4 ns (slow_cold) | schmitt |
+| Schmitt upper threshold | 9.7 to 10.3 uA | 10.04 uA | 10.22 uA (slow_cold) | schmitt |
+| Schmitt lower threshold | 1.94 to 2.06 uA | 1.983 uA | 1.960 uA (fast_hot) | schmitt |
+| Tuning DAC DNL | at most 0.5 LSB | 0.012 LSB | 0.014 LSB (slow_cold) | dac |
+| Output mirror gain error | at most 2% | 0.45% | 1.08% (slow_cold) | mirror |
+
+The trimmed frequency, the trim time and the model's agreement wait for the model and the calibration logic. The 1.2 V stretch row is expected to stay unmet, because a pfet_01v8 mirror at 13 uA needs about 1.1 V of the supply on its own.
 
 ## Ports
 
