@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix
-that went in. Figures are from schematic simulations in ngspice with the
-sky130 models.
+that went in. Every figure here is from a schematic simulation in ngspice
+with the sky130 models. Figures said to come from the signoff run are from
+`signoff run signoff/luntri.toml` at the commit that added the entry. The
+others come from single design-time runs of the block named, at typical
+unless a corner is named, whose decks were not kept.
 
 Specific current of the kit
 ---------------------------
@@ -49,8 +52,8 @@ Cascode bias eating the headroom
 
 With MB drawn at W = 1 um, L = 4 um the cascode gate sat high enough that
 MC2 kept only 47 mV above V_DSsat at slow_cold with I_tri at 13 uA, where
-the gate of M8 is lowest. MB is now W = 2 um. The headroom testbench gives
-90 mV on MC2 and 136 mV on M2 at slow_cold.
+the gate of M8 is lowest. MB is now W = 2 um. In the signoff run the headroom
+testbench gives 90 mV on MC2 and 134 mV on M2 at slow_cold.
 
 Follower loop phase margin
 --------------------------
@@ -70,7 +73,7 @@ below 50%. A duty below 50% means the rising ramp is the faster one. The
 gate charge of M8 and M8C and the lag of the follower loops both come out
 of I_C on each reversal, and the up copy absorbs most of it. M8C is drawn at
 0.78 of M8, which brings the typical duty cycle to 50.2% in the carrier
-testbench.
+testbench of the signoff run.
 
 Dumps held at V_TRI
 -------------------
@@ -153,8 +156,47 @@ Lag of tri_gate at the lower threshold
 tri_gate carries the gates of M9, the trigger's copy and the output copy,
 about 1.4 pF in all, and M9's transconductance is small at 2 uA. M9's
 current therefore lags M4's by 33 to 37 ns at the lower threshold and by
-about 6 ns at the upper one (schmitt testbench, lag_lo_ns and lag_hi_ns).
+about 6 ns at the upper one (schmitt testbench of the signoff run, lag_lo_ns and lag_hi_ns).
 The trigger's decision delay is measured from M9's current, which is also
 the current that iout copies. Counted from M4's current, the turn at the
 lower threshold takes 42 to 46 ns. The model must take both delays from
 the same current copy as the slopes.
+
+Retuning after the real blocks went in
+--------------------------------------
+
+The loop and the switch were first sized against stand-in bias sources and
+an ideal comparator. With the real Schmitt trigger and bias DAC the typical
+carrier ran at 187.7 kHz, because of the trigger's delay and the extra load
+on the follower nodes. M2 and M2B went from W = 47 um to 51 um, which gives
+197.4 kHz. The duty cycle then fell to 49.0%, so M8C went from W = 98 um to
+94 um, which gives 50.2% in the signoff run.
+
+Testbench faults
+----------------
+
+* The first stability testbench normalised the closed-loop response at
+  1 kHz and took T from it. The loop gain at 1 kHz is finite, so the
+  normalisation error swamped T and the testbench printed a phase margin
+  of 0.8 degrees. It now scales the response by the source
+  transconductance of M1 or M3 (gm + gmbs + gds at the operating point),
+  which gives T without breaking the loop.
+* The transient stop time was written as a brace expression inside the
+  .control block, where ngspice does not evaluate it, so the carrier run
+  stopped at once. The deck now passes it through .csparam.
+* The headroom and stability testbenches swept V_TRI in 1 mV steps, and with
+  the real Schmitt trigger in the circuit each point needed gmin stepping,
+  so the sweep ran for minutes. They now step 5 mV and interpolate.
+* In the bias DAC testbench the ideal 1 uA sink with 100 Mohm drove iref to
+  about -10 V while the supply was still low, which put a 200 uA spike on
+  itun. That testbench now has a diode clamp on iref standing for the
+  reference's own compliance. The carrier and start-up testbenches keep the
+  bare sink, and the runaway guard handles what it does.
+* The Schmitt testbench first used a 10 ns time step, which under-read the
+  delays by about 5 ns. It now uses a 2 ns maximum step.
+* In the bias DAC a bias leg meant to be 16 units was drawn as W = 16 um
+  instead of 16 units of W = 4 um, and ran at a quarter of its current. It
+  is now W = 96 um, L = 4 um, about 0.25 uA.
+* In the Schmitt trigger a wider first gain device (W = 8 um, L = 1 um)
+  lowered the trip level until the threshold units left saturation and the
+  lower threshold was never found. That change was taken back.

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand
 and from the kit's model files. A second reading of the plan added case S1.
-The table keeps each finding, the fix taken and the run that covers it. A
+The table keeps each finding, the fix taken and the run that covers it.
+Figures in the failing cases are the reviewers' hand calculations. The
+specific current in R6 comes from a design-time DC sweep of an nfet_01v8
+diode on the schematic. A
 cover that does not exist yet is marked as such, and its row stands in the
 pending list of the sign-off configuration.
 

@@ -50,7 +50,7 @@ The project's own rows, from the same run:
 | Tuning DAC DNL | at most 0.5 LSB | 0.012 LSB | 0.014 LSB (slow_cold) | dac |
 | Output mirror gain error | at most 2% | 0.45% | 1.08% (slow_cold) | mirror |
 
-The trimmed frequency, the trim time and the model's agreement wait for the model and the calibration logic. The 1.2 V stretch row is expected to stay unmet, because a pfet_01v8 mirror at 13 uA needs about 1.1 V of the supply on its own.
+The trimmed frequency, the trim time and the model's agreement wait for the model and the calibration logic. The 1.2 V stretch row is expected to stay unmet, because a pfet_01v8 mirror at 13 uA needs about 1.1 V of the supply on its own (1.08 V of V_SG for M9 at slow_cold, in a design-time DC run on the schematic).
 
 ## Ports
 
