@@ -36,6 +36,9 @@ luntri Schmitt trigger: thresholds, decision delay and supply current
 .csparam t9_v = {t9}
 .csparam t10_v = {t10}
 .csparam tstop_v = {tstop}
+.csparam ia_v = {ia}
+.csparam ic_v = {ic}
+.csparam ipk_v = {ipk}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -79,7 +82,6 @@ xff 0 sq 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 Csq sq 0 20f
 
 .control
-set num_threads=1
 save v(dir) i(Vtrig) i(Vm9)
 tran 1n $&tstop_v 0 2n
 
@@ -99,8 +101,8 @@ let t_hi = 0
 let t_lo = 0
 meas tran t_hi when v(dir)=$&vh fall=1
 meas tran t_lo when v(dir)=$&vh rise=1
-let th_hi_ua = 1e6 * (8.5e-6 + slow_v * (t_hi - t1_v))
-let th_lo_ua = 1e6 * (3.5e-6 - slow_v * (t_lo - t4_v))
+let th_hi_ua = 1e6 * (ia_v + slow_v * (t_hi - t1_v))
+let th_lo_ua = 1e6 * (ic_v - slow_v * (t_lo - t4_v))
 if t_hi > t1_v and t_hi < t2_v and ok > 0
   print th_hi_ua
 else
@@ -143,7 +145,7 @@ end
 
 * lag of the M9 current behind the sink at each threshold
 let lag_hi_ns = 1e9 * (tc_hi - t8_v) - 1e3 * th_hi_ua / slope_v
-let lag_lo_ns = 1e9 * (tc_lo - t9_v) - 1e3 * (12 - th_lo_ua) / slope_v
+let lag_lo_ns = 1e9 * (tc_lo - t9_v) - 1e3 * (1e6 * ipk_v - th_lo_ua) / slope_v
 if ok > 0 and tc_hi > t8_v and tc_lo > t9_v
   print lag_hi_ns lag_lo_ns
 end

@@ -6,6 +6,7 @@ luntri start-up testbench
 .param tramp=10u periods=4 fslow=140k
 .param tstop={tramp + 20u + periods/fslow}
 .csparam tstop={tstop}
+.csparam tramp={tramp}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
@@ -38,9 +39,9 @@ tran 10n $&tstop 0 20n
 let half = v(vdd) / 2
 let level = half[length(half) - 1]
 let second = -1
-meas tran second when v(sq)=$&level cross=2 td=10u
+meas tran second when v(sq)=$&level cross=2 td=$&tramp
 if second > 0
-  let osc = (second - 10e-6) * 1e6
+  let osc = (second - tramp) * 1e6
   echo "osc_us = $&osc"
 else
   echo "startup: fewer than two sq transitions after the supply ramp"
