@@ -14,12 +14,12 @@
 // every 10 ns in between.
 
 module carrier_model #(
-    parameter real K_UP    = 3.555556,
-    parameter real K_DN    = 3.555556,
+    parameter real K_UP    = 3.305785,
+    parameter real K_DN    = 3.305785,
     parameter real I_HI    = 10.0,
     parameter real I_LO    = 2.0,
-    parameter real T_HI    = 0.125,
-    parameter real T_LO    = 0.125,
+    parameter real T_HI    = 0.04,
+    parameter real T_LO    = 0.04,
     parameter real I_MID   = 1.0,
     parameter real T_START = 2.0,
     parameter ITUN_FILE = ""
