@@ -415,3 +415,54 @@ XA1's gate within 2 to 3 degrees and gave 57 degrees or more there. That
 formula assumes XA1 is the only one-way element between x and y. In the
 drawn trigger XGF drives XFBN's gate from x, so the formula does not apply
 as it stands, and the margin of the drawn trigger's stage stays unconfirmed.
+
+Trim logic: count restarted at every period
+-------------------------------------------
+
+The first cut of trim_calibration restarted its cycle count on every sq
+rise in every state, which qualification needs. In a count step the count
+would then have held the last period only, not 32 of them. It was found by
+reading the code before the first simulation. The count now restarts on a
+rise only outside a count step.
+
+Trim logic: size of the keep test
+---------------------------------
+
+A 10 by 8 bit multiplier for N(c) · (64 + 2c) took the logic to 901 generic
+cells in Yosys. The product is now accumulated alongside the count, adding
+64 + 2c at each clock cycle, which brought it to 648 cells with the same
+results.
+
+Trim logic: short periods at 420 kHz
+------------------------------------
+
+A 420 kHz carrier reads 4 or 5 clock cycles a period, which differ by 25%,
+so a plain 20% agreement would never qualify it and the search would wait
+forever. The agreement window is 20% plus one clock cycle, and 32 sq rises
+without qualification end the search with fault.
+
+Model parameters that narrowed the trim range
+---------------------------------------------
+
+Default decision delays of 125 ns would have given the model 8.9 uA peak to
+peak at 200 kHz, but they add a fixed 0.5 us to every period. A 140 kHz
+carrier then needed code 62.5, at the edge of the range. The defaults are
+now the 40 ns delays close to the Schmitt trigger's own, with 8.26 uA peak
+to peak, and a 140 kHz carrier trims to code 60.
+
+Icarus and typed string parameters
+----------------------------------
+
+Icarus Verilog 13 did not bind ``parameter string ITUN_FILE`` when it was
+passed down from the top (unable to bind variable). The file name is an
+untyped parameter, which takes a string from ``-P`` as well.
+
+Logic testbench counting one wrong code twice
+---------------------------------------------
+
+With the rounding fault applied, a wrong code was counted once as a wrong
+code and again as outputs that moved after done, because the second check
+compared against the expected code. It now compares against the code held
+at done, so the fault gives five failures, one for each case that ends on a
+wrong code.
+

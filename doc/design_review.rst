@@ -79,8 +79,8 @@ pending list of the sign-off configuration.
      - minor
      - fault rises with done when the end code's keep test still points
        outward.
-     - Not built yet. The logic testbench must run model carriers at 30,
-       120 and 420 kHz and expect done and fault.
+     - row logic_bench: the logic testbench runs model carriers at 30, 120
+       and 420 kHz and expects done and fault.
    * - S1
      - Temperature and MIM shifts cancel at the judged corners, so every
        trim search ends near code 32. A bias DAC with the 8-unit and 16-unit
@@ -178,9 +178,12 @@ pending list of the sign-off configuration.
      - major
      - Start-up runs from the end of the supply ramp to the first of three
        consecutive half-periods within 20% of the settled one, each with
-       iout crossing 3 and 9 uA.
+       iout crossing 3 and 9 uA. The trim logic starts its search only
+       after three consecutive sq periods that agree within 20% plus one
+       clock cycle, each of 2 us or longer.
      - row start_up at every corner, with measurement tests on a glitch,
-       a growing swing and a stall
+       a growing swing and a stall; row logic_bench with a glitch burst
+       before the first period and a spike within it
    * - R20
      - The carrier moved by about 14% per volt of supply at tt and 27 C,
        because M4's drain is tri_gate, a V_SG below vdd, and drain-induced

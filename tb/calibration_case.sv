@@ -185,8 +185,8 @@ module calibration_case #(
           fail("outputs moved after done");
       end
 
-      $display("case %s: untrimmed %.1f kHz, code %0d, fault %b, done %.2f us, trimmed %.2f kHz",
-               NAME, equation_khz(32.0), trim, fault, done_us, khz);
+      $display("case %s: untrimmed %.1f kHz, code %0d (rounded %0d), fault %b, done %.2f us, trimmed %.2f kHz",
+               NAME, equation_khz(32.0), trim, expected, fault, done_us, khz);
     end
 
     finished = 1'b1;

@@ -1,0 +1,307 @@
+Trim calibration
+================
+
+trim_calibration (rtl/trim_calibration.sv) sets the carrier's trim code
+once after reset. It waits until sq shows a running carrier, then finds the
+six trim bits by successive approximation from code 32, counting 2 MHz clock
+cycles over 32 carrier periods at each trial code. The result is the code
+nearest to 200 kHz, held with done high until the next reset. The logic
+runs on the 2 MHz clock alone and takes sq through a two-flop synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 2 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sq
+     - input
+     - carrier square, asynchronous, high while the current rises
+   * - trim[5:0]
+     - output
+     - trim code to the bias DAC, 32 from reset
+   * - done
+     - output
+     - search finished, code held
+   * - fault
+     - output
+     - the carrier stalled, never settled or lies outside the trim range;
+       rises together with done
+
+Operation
+---------
+
+The state machine has four states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - trim
+     - Leaves on
+   * - QUALIFY
+     - 32
+     - the third of three sq periods that agree (to COUNT)
+   * - COUNT
+     - trial code
+     - the 32nd sq rise (to DISCARD, or to FINISHED after the last bit)
+   * - DISCARD
+     - trial code
+     - the next sq rise (to COUNT)
+   * - FINISHED
+     - final code, or 32 after a stall
+     - reset only
+
+The registers are listed below. All of them are cleared or preset by rst_n,
+so every output is defined from the moment reset is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Reset
+     - Use
+   * - sq_sync
+     - 3
+     - 0
+     - synchroniser and the previous sample, for edges
+   * - state
+     - 2
+     - QUALIFY
+     -
+   * - code
+     - 6
+     - 32
+     - trial code, drives trim
+   * - step_bit
+     - 6
+     - 100000
+     - bit under test
+   * - count
+     - 10
+     - 0
+     - clock cycles, saturating at 1023
+   * - product
+     - 18
+     - 0
+     - count times (64 + 2c), accumulated with the count
+   * - last_period
+     - 10
+     - 0
+     - previous period while qualifying
+   * - agreed
+     - 2
+     - 0
+     - qualification progress
+   * - periods
+     - 5
+     - 0
+     - sq rises in a count, or while qualifying
+   * - idle
+     - 7
+     - 0
+     - clock cycles since the last sq edge
+   * - done, fault
+     - 1 each
+     - 0
+     -
+
+Qualification
+-------------
+
+A power-up can give sq a short pulse and a burst of fast edges before the
+carrier settles (finding R17 of the design review). We therefore measure
+each sq period from rise to rise and start the search only after three
+consecutive periods that agree. A period agrees with the one before when
+they differ by at most 20% plus one clock cycle. The extra cycle covers the
+quantisation of a short period: a 420 kHz carrier reads 4 or 5 cycles,
+which differ by 25%. Periods under 4 cycles (2 us) are rejected outright,
+which removes a glitch burst at 0.85 us half-periods. If 32 rises pass
+without three agreeing periods, the search ends with fault.
+
+Counting and search
+-------------------
+
+The count of a step starts on an sq rise and stops on the 32nd rise after
+it, so at 200 kHz it reads N = 320. The first step runs at code 32 straight
+after qualification. Every later trial code is set at the end of a count,
+and the period that follows is discarded because the trim DAC and the ramp
+settle within it.
+
+The bit under test is kept when the frequency half a code below the trial
+code is still under 200 kHz. With the DAC's tuning current proportional to
+32 + c, this is
+
+    keep bit  ⇔  N(c) · (64 + 2c) > 320 · (63 + 2c)
+
+and the search then ends at the code nearest to 200 kHz, instead of the
+highest code below it. The product on the left is accumulated alongside the
+count, adding 64 + 2c at each clock cycle, because that is much smaller than
+a multiplier.
+
+As an example, take a carrier that needs code 21 (the 240 kHz carrier of
+the testbench runs at 200.07 kHz there). At the last step the trial code is
+21 and the bound is 320 · 105 = 33,600. The count reads 320, and
+320 · 106 = 33,920 is above the bound, so bit 0 is kept. The bit would be
+cleared below 317 counts, which is a carrier above about 201.9 kHz at code
+21 and therefore above 200 kHz at code 20.5.
+
+A search takes about 200 carrier periods, 0.94 ms at 200 kHz and 1.11 ms
+for the 140 kHz carrier of the testbench. A count of 1023 saturates, which
+is 32 periods at 62.5 kHz, and reads as "keep".
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Detected by
+     - trim at done
+   * - sq stalled
+     - 128 clock cycles (64 us) without an sq edge, in any state but FINISHED
+     - 32
+   * - sq never settles
+     - 32 rises without three agreeing periods
+     - 32
+   * - carrier above the trim range
+     - final code 0 and N(1) · 66 ≤ 320 · 61, so the rounding rule would ask
+       for a code below 0
+     - 0
+   * - carrier below the trim range
+     - final code 63 and N(63) · 190 > 320 · 191, so the rounding rule would
+       ask for a code above 63
+     - 63
+
+The range checks apply the keep test half a code beyond the end code, using
+the count of the last step, so no extra count is needed. A carrier far
+below the range takes long to reach done (5.1 ms for 30 kHz at code 32),
+because its counts saturate only after 1023 cycles at each step.
+
+Reset
+-----
+
+rst_n clears every register asynchronously, and a reset in the middle of a
+search starts a new one from qualification. The reset test drives rst_n and
+sq unknown at power-up, then checks every output bit on each clock cycle
+after reset, with no carrier, through a whole search, and after a reset
+without a clock edge. It runs on the RTL and on Yosys's generic gates.
+
+Carrier model
+-------------
+
+carrier_model (model/carrier_model.sv) is the carrier in real numbers. I_tri
+rises at s_up = K_UP · I_tun(c) and falls at s_dn = K_DN · I_tun(c), and it
+turns at I_HI + s_up · T_HI and I_LO − s_dn · T_LO. Its frequency is
+therefore
+
+    f(c) = 1 / (P / s_up + P / s_dn),  with  P = I_HI − I_LO + s_up · T_HI + s_dn · T_LO
+
+The model steps from turn to turn and computes each turn time exactly, to
+the 1 ps resolution of the simulator. A trim change restarts the ramp from
+its present value with the new slopes. I_tun comes from a file of 64 lines
+(code 0 first) when ITUN_FILE is set, else I_MID · (0.5 + c / 64).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or port
+     - Default
+     - Description
+   * - K_UP, K_DN
+     - 3.305785
+     - slope in uA/us per uA of I_tun
+   * - I_HI, I_LO
+     - 10, 2
+     - static thresholds (uA)
+   * - T_HI, T_LO
+     - 0.04, 0.04
+     - decision delays (us)
+   * - I_MID
+     - 1.0
+     - I_tun at code 32 without a table (uA)
+   * - T_START
+     - 2.0
+     - from run rising to the first sq edge (us)
+   * - ITUN_FILE
+     - empty
+     - I_tun table, one real in uA a line, read with $fscanf "%f"
+   * - run
+     - input
+     - supply up; sq stays low and I_tri at 0 while it is low
+   * - trim[5:0]
+     - input
+     - trim code
+   * - sq
+     - output
+     - high while I_tri rises
+   * - i_tri
+     - output real
+     - I_tri in uA, exact at each turn and refreshed every 10 ns
+
+The defaults give 200.0 kHz at code 32 with 8.26 uA peak to peak, and
+105.3 to 283.2 kHz over the codes.
+
+tb/trim_run.sv runs one search with every model parameter passed through
+(``iverilog -g2012 -P trim_run.K_UP=3.1 -P trim_run.ITUN_FILE="\"itun.txt\""``).
+Once done rises it prints code, fault, done_us from reset release and
+model_khz over 32 periods at the held code. With ``+fixed_code=N`` it
+holds trim at N and prints model_khz only. A run without done in 20 ms ends
+in $fatal.
+
+Testbench
+---------
+
+``python3 -m luntri.logic_bench`` (or ``make logic``) compiles and runs the
+self-checking testbench tb/logic_tb.sv and the reset test, and prints
+failures and unknown_outputs for the logic_bench and logic_reset rows.
+Every case runs a separate carrier and logic, side by side in one
+simulation. A trimmed case must end at the nearest code by the rounding
+rule (or its neighbour, when the midpoint between them lies within 1 kHz of
+200 kHz), within 2% of 200 kHz on the model's sq, with fault low and done
+within 1.5 ms of reset release. Both 160 kHz carriers end on such a
+neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
+199.9 kHz and a count of 32 periods resolves about 0.3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Carrier at code 32
+     - Expected
+   * - 140k, 160k_slow_up, 200k, 200k_fast_up, 240k, 280k_fast_up
+     - 140 to 280 kHz, K_UP / K_DN of 0.8, 1.3 and 1.2 in the named cases
+     - trimmed, codes 60, 48, 32, 32, 21 and 13
+   * - 30k, 120k
+     - 30 and 120 kHz
+     - code 63 and fault, within 8 and 2 ms
+   * - 420k
+     - 420 kHz
+     - code 0 and fault
+   * - no_sq
+     - none
+     - code 32 and fault within 66 us
+   * - stop
+     - 160 kHz, stopped 300 us after reset release
+     - code 32 and fault within 68 us of the stop
+   * - glitch_burst
+     - 200 kHz from 12 us, a 127 ns pulse and four fast periods before it
+     - trimmed as 200k
+   * - glitch_first_period
+     - 160 kHz with a 127 ns pulse in its first high half
+     - trimmed as 160k
+   * - reset_mid_search, reset_mid_search_slow
+     - 240 and 140 kHz, reset at 400 and 900 us
+     - outputs at 32, 0, 0 in reset, then a full new search
+
+The planted fault tests/faults/keep_rounding.patch drops the rounding and
+keeps a bit whenever N(c) > 320. The search then truncates, and five cases
+fail on their code.

@@ -23,7 +23,7 @@ M4's drain sits under the cascode MC4, so the carrier does not follow the supply
 
 ![drawn core](doc/luntri_core.png)
 
-The calibration state machine and the real-number model are not built yet.
+The trim calibration logic (SystemVerilog) holds trim at 32 until sq runs steadily, then searches the code nearest to 200 kHz by successive approximation, counting 2 MHz cycles over 32 carrier periods at each step. It is simulated in Icarus Verilog against a real-number model of the carrier, and doc/calibration.rst describes both. Its self-checking testbench gives logic.failures = 0 and its reset test logic.unknown_outputs = 0 (`make logic`). The model testbench, which takes the model's parameters from the block simulations, and the OpenROAD flow of the logic are not built yet.
 
 ## Results
 
@@ -77,7 +77,7 @@ The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff ru
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice and the sky130A kit under $PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which lists what is not met or not built yet, each with its reason.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice and the sky130A kit under $PDK_ROOT, and Icarus Verilog and Yosys for the logic. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in signoff/pending, which lists what is not met or not built yet, each with its reason.
 
 Simulate the carrier at typical once and print its figures:
 
@@ -100,8 +100,11 @@ Run the tests that CI runs (the measurement tests, then `signoff run` on each co
 |---|---|
 | spice/ | one subcircuit a file; blocks outside the drawn core carry estimated wire loads |
 | benches/ | ngspice testbenches |
-| luntri/ | carrier, start-up and supply measurements (Python) |
+| rtl/ | trim calibration logic (SystemVerilog) |
+| model/ | real-number carrier model (SystemVerilog) |
+| tb/ | logic testbenches and the single-search top for the model |
+| luntri/ | carrier, start-up and supply measurements, logic bench (Python) |
 | tests/ | pytest suite, corner crossings (cases/) and planted faults (faults/) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | Magic Tcl scripts of the drawn core (`make layout`) |
-| doc/ | design review, design notes and the drawn core |
+| doc/ | design review, design notes, the drawn core and the trim calibration |
