@@ -84,12 +84,12 @@ end
 .endc
 
 * Schmitt trigger transimpedance stage
-* Two triggers, one held in each state just short of its threshold, where the
-* feedback pair is in its linear range. Each has dir and dirb held by sources
-* at the levels that it drives itself, since the operating point is bistable
-* otherwise. An AC current into y moves x by T/(1+T)/gm of XA1, which gives T.
-* The phase of T leads at first, so the margin is taken as the distance from
-* 180 degrees either way.
+* Two triggers, one held in each state with dir and dirb driven by sources at
+* the levels that it drives itself. The stage trips on its own near each
+* threshold, and right at the trip the operating point lies on its unstable
+* middle branch, so each is held 1% of the trip current short of it. An AC
+* current into y moves x by T/(1+T)/gm of XA1, which gives T. The phase of T
+* can lead, so the margin is taken as the distance from 180 degrees either way.
 xsthi vdd 0 tghi ithhi ibhi dirhi dirbhi sqhi schmitt_trigger
 xm9hi tghi tghi vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
 itrihi tghi 0 9u
@@ -109,17 +109,19 @@ vdirlo dirlo 0 0
 vdirblo dirblo 0 {vdd}
 
 .control
-* input current where y sits 20 mV off x, on the held side of the threshold
+* trip currents, where y crosses x, then 1% back on the held side
 let ihi = -1
+dc itrihi 9.5u 10.7u 10n
+meas dc ihi when v(xsthi.y)=v(xsthi.x) fall=1
+let ihi_held = 0.99 * ihi
+set ihi_s = "$&ihi_held"
 let ilo = -1
-dc itrihi 9.5u 10.7u 20n
-meas dc ihi when v(xsthi.y)=v(xsthi.x)+0.02 fall=1
-set ihi_s = "$&ihi"
-dc itrilo 2.4u 1.8u -10n
-meas dc ilo when v(xstlo.x)=v(xstlo.y)+0.02 fall=1
-set ilo_s = "$&ilo"
+dc itrilo 2.4u 1.8u -5n
+meas dc ilo when v(xstlo.x)=v(xstlo.y) fall=1
+let ilo_held = 1.01 * ilo
+set ilo_s = "$&ilo_held"
 if $ihi_s < 0 or $ilo_s < 0
-  echo "stability: Schmitt trigger operating points not found"
+  echo "stability: Schmitt trigger trip currents not found"
   quit 1
 end
 alter itrihi dc = $ihi_s
@@ -147,13 +149,13 @@ foreach state 1 0
   let gain = closed / (1 - closed)
   let gain_db = db(gain)
   let gain_phase = 180 / pi * cph(gain)
-  let cross = -1
-  meas ac cross when gain_db=0 fall=1
-  if cross > 0
-    meas ac phase_at find gain_phase at=cross
+  let scross = -1
+  meas ac scross when gain_db=0 fall=1
+  if scross > 0
+    meas ac phase_at find gain_phase at=scross
     let wrapped = phase_at - 360 * floor((phase_at + 180) / 360)
     let margin = 180 - abs(wrapped)
-    let cross_mhz = cross / 1e6
+    let cross_mhz = scross / 1e6
     echo "phase_margin_deg = $&margin"
     echo "crossover_mhz = $&cross_mhz"
   else

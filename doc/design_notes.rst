@@ -416,6 +416,45 @@ formula assumes XA1 is the only one-way element between x and y. In the
 drawn trigger XGF drives XFBN's gate from x, so the formula does not apply
 as it stands, and the margin of the drawn trigger's stage stays unconfirmed.
 
+Schmitt stage margin, second and third attempts
+-----------------------------------------------
+
+The stability testbench held each trigger where y sat 20 mV off x. In the
+dir-high state that point lies in the stage's own trip, where a DC sweep
+shows x and y jumping and the loop gain at low frequency has a phase of 180
+degrees, so the 13.8 degrees read there came from an unstable operating
+point. We broke the loop at XA1's gate in a scratch copy of the trigger
+(1 GH to x, 1 F from an AC source, and a dummy of XA1 on x whose drain
+follows y), which gave the same return ratio as the testbench's injection
+at y once both sat at one operating point. The testbench now holds each
+trigger 1% of its trip current short of the trip. There the stage reads
+26.5 and 18.8 degrees at typical, 27.4 and 45.4 degrees at fast_hot, and
+13.4 degrees in the dir-low state at slow_cold, where the dir-high state
+stays below unity gain (stability testbench, schematic). A 1 nA pulse into
+x at typical, 2.02 uA and dir low grows into a 25 MHz ring that trips the
+stage, so the low margin is real.
+
+The loop has its dominant pole at y (about 2 MHz) and a second one at x,
+which is set by the small current that the clamp XFN or the feedback pair
+carries near the trip, so the second pole falls as the input approaches the
+threshold. Four changes were tried on the schematic at the three corners.
+A 50 fF MIM capacitor from x to y gave 66 degrees or more but stretched the
+decision delay to 191 ns at slow_cold. A 32 fF MIM capacitor from y to vss,
+a feedback pair twice as wide, and a gain stage run at 1 uA in place of
+2 uA each left the dir-high margin at 23 to 33 degrees. A stage whose
+second pole does not collapse at the trip, such as a clamped comparison
+node with a separate gain stage, is the remaining way and is not drawn.
+
+Peak to peak over mismatch, second attempt
+------------------------------------------
+
+A copy XMC 2% wider than now (103.7 um in fingers of 10.37 um) moved both
+thresholds down by 2% and brought the mismatch run at slow_cold to one
+sample of 30 above 9.2 uA, worst 9.24 uA (carrier testbench, 30 seeds,
+extracted core). The duty cycle at fast_hot and 0 C then fell to 48.49%,
+below its row, because the ramp ran lower where the up and down slopes
+differ more, so the change was taken back.
+
 Trim logic: count restarted at every period
 -------------------------------------------
 
