@@ -437,9 +437,10 @@ stage, so the low margin is real.
 The loop has its dominant pole at y (about 2 MHz) and a second one at x,
 which is set by the small current that the clamp XFN or the feedback pair
 carries near the trip, so the second pole falls as the input approaches the
-threshold. Four changes were tried on the schematic at the three corners.
-A 50 fF MIM capacitor from x to y gave 66 degrees or more but stretched the
-decision delay to 191 ns at slow_cold. A 32 fF MIM capacitor from y to vss,
+threshold. Four changes were tried on the schematic. A 50 fF capacitor
+from x to y gave 66 degrees or more at typical (scratch loop break), but as
+a MIM unit it stretched the decision delay to 191 ns at slow_cold (Schmitt
+testbench). Over the three corners, a 32 fF MIM capacitor from y to vss,
 a feedback pair twice as wide, and a gain stage run at 1 uA in place of
 2 uA each left the dir-high margin at 23 to 33 degrees. A stage whose
 second pole does not collapse at the trip, such as a clamped comparison
