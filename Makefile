@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := tests/cases/crossings.toml
 CROSSING_CORNERS := ss_1v4_70c,ff_1v4_70c,ff_1v95_0c,ss_passives_low,ff_passives_high
 
-.PHONY: carrier test pytest signoff sim mismatch300 crossings layout layout-plot clean
+.PHONY: carrier test pytest signoff sim mismatch300 crossings layout layout-plot flow flow-plot clean
 
 carrier:
 	signoff sim $(CONFIG) carrier --corner $(CORNER) --samples 0
@@ -30,6 +30,19 @@ signoff: layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff
+
+# calibration logic through the OpenROAD flow, run in build/flow
+FLOW_REPORTS := build/flow/orfs/reports/sky130hd/trim_calibration/base
+
+flow:
+	flow/run.sh
+
+# the flow's own routing picture, shrunk with Pillow
+flow-plot:
+	python3 -c "from PIL import Image; \
+	    image = Image.open('$(FLOW_REPORTS)/final_routing.webp.png').convert('RGB'); \
+	    image.thumbnail((400, 400)); \
+	    image.quantize(32).save('doc/trim_calibration.png', optimize=True)"
 
 LAYOUT_CELLS := luntri_core loop_array ramp_cap loop_nmos loop_pmos \
 	current_switch loop_compensation schmitt_trigger

@@ -415,3 +415,14 @@ XA1's gate within 2 to 3 degrees and gave 57 degrees or more there. That
 formula assumes XA1 is the only one-way element between x and y. In the
 drawn trigger XGF drives XFBN's gate from x, so the formula does not apply
 as it stands, and the margin of the drawn trigger's stage stays unconfirmed.
+
+Unclocked sq in the logic flow
+------------------------------
+
+The first SDC of the logic flow bounded sq with set_max_delay alone. The
+timing run then warned that sq had no input delay and that the D pin of the
+synchroniser's first flop was unconstrained, so check_setup was not clean.
+OpenSTA counts an input without an input delay as unclocked, even where an
+exception covers its path. sq now has an input delay of 0 on clk, which only
+names its clock, and the 10 ns bound and the removed hold check stay as they
+were (Calibration logic flow, Constraints).
