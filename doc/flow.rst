@@ -4,8 +4,9 @@ Calibration logic flow
 The calibration logic, trim_calibration, is placed and routed on sky130hd by
 the stock OpenROAD-flow-scripts from $FLOW_HOME. ``flow/run.sh`` runs the
 whole flow from rtl/trim_calibration.sv in a run folder of its own (the
-bench's folder under signoff, else build/flow), then times the routed block
-in OpenSTA and prints the three figures of the flow rows::
+bench's folder under signoff, else build/flow), checks the GDS with the
+flow's KLayout DRC deck, then times the routed block in OpenSTA and prints
+the three figures of the flow rows::
 
     violations = 0
     setup_slack_ns = 8.5846
@@ -14,7 +15,12 @@ in OpenSTA and prints the three figures of the flow rows::
 The script exits non-zero when a step of the flow fails or a figure cannot
 be read. ``make flow`` runs it by hand, and signoff runs it as the command
 bench ``flow`` at the typical corner only, because the flow carries its own
-slow and fast corners. A run takes about 3 minutes on two cores.
+slow and fast corners. A run takes about 4 minutes on two cores.
+
+The violation count is the sum of the detailed router's DRC count and its
+antenna violations (both from 5_2_route.json) and the items in KLayout's DRC
+report of the final GDS. The KLayout deck is run from a copy in the run
+folder that sets one thread in place of the deck's four.
 
 Constraints
 -----------
@@ -100,7 +106,7 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/luntri.toml flow --corner
-typical`` on the logic of commit a849420, which took 3.0 minutes.
+typical`` on the logic of commit a849420, which took 3.6 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +136,10 @@ typical`` on the logic of commit a849420, which took 3.0 minutes.
      -
      -
    * - Antenna violations
+     - 0
+     -
+     -
+   * - KLayout DRC
      - 0
      -
      -

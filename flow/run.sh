@@ -28,7 +28,16 @@ rm -rf "$work"
 mkdir -p "$work"
 orfs >"$run/flow.log" 2>&1 || { tail -20 "$run/flow.log" >&2; fail "the flow failed, see $run/flow.log"; }
 
+# KLayout's DRC must run on one thread here, so the flow's deck is run from
+# a copy that asks for one.
+deck=$(orfs -s print-KLAYOUT_DRC_FILE | sed -n 's/^KLAYOUT_DRC_FILE: //p')
+[[ -f $deck ]] || fail "the flow names no KLayout DRC deck"
+sed 's/^threads([0-9]*)/threads(1)/' "$deck" >"$work/drc.lydrc"
+grep -q '^threads(1)' "$work/drc.lydrc" || fail "$deck sets no thread count"
+orfs drc KLAYOUT_DRC_FILE="$work/drc.lydrc" >>"$run/flow.log" 2>&1 || fail "KLayout's DRC failed, see $run/flow.log"
+
 results=$work/results/sky130hd/trim_calibration/base
+reports=$work/reports/sky130hd/trim_calibration/base
 logs=$work/logs/sky130hd/trim_calibration/base
 for file in 6_final.odb 6_final.spef; do
   [[ -s $results/$file ]] || fail "$file is missing"
@@ -41,6 +50,8 @@ metric() {
 }
 drc=$(metric detailedroute__route__drc_errors)
 antenna=$(metric detailedroute__antenna__violating__nets)
+[[ -s $reports/6_drc.lyrdb ]] || fail "KLayout wrote no DRC report"
+layout_drc=$(grep -c '<item>' "$reports/6_drc.lyrdb" || true)
 
 # slack, one corner a session
 setup=()
@@ -58,7 +69,7 @@ for corner in slow fast; do
   echo "$corner: setup ${setup[-1]} ns, hold ${hold[-1]} ns"
 done
 
-echo "detailed route: $drc DRC, $antenna antenna"
-echo "violations = $((drc + antenna))"
+echo "detailed route: $drc DRC, $antenna antenna; KLayout: $layout_drc DRC"
+echo "violations = $((drc + antenna + layout_drc))"
 printf 'setup_slack_ns = %s\n' "$(printf '%s\n' "${setup[@]}" | sort -g | head -1)"
 printf 'hold_slack_ns = %s\n' "$(printf '%s\n' "${hold[@]}" | sort -g | head -1)"
