@@ -56,7 +56,8 @@ Corners and derate
 The flow repairs both corners at once (CORNERS = slow fast). The timing run
 after it loads one corner at a time, reads the final database and the SPEF
 that the flow extracted, sets the clock as propagated and applies a 5%
-derate (early 0.95, late 1.05).
+derate (early 0.95, late 1.05). The SDC sets the same derate, so the flow
+repairs against it.
 
 .. list-table::
    :header-rows: 1
