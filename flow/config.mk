@@ -11,6 +11,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/trim_calibration.sdc
 
 # corners
+# At 1.4 V the cold ss view is slower than the hot one, and the cold ff view
+# at 1.95 V is the fastest, so these two bound setup and hold.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -11,6 +11,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # system ports
+# The block has no reset synchroniser, so rst_n is timed as a signal of clk
+# and the system must release it from a register on clk.
 set_input_delay -clock clk -max 100 [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]
 set_output_delay -clock clk -max 100 [get_ports {trim[*] done fault}]
