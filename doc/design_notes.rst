@@ -506,3 +506,13 @@ compared against the expected code. It now compares against the code held
 at done, so the fault gives five failures, one for each case that ends on a
 wrong code.
 
+Unclocked sq in the logic flow
+------------------------------
+
+The first SDC of the logic flow bounded sq with set_max_delay alone. The
+timing run then warned that sq had no input delay and that the D pin of the
+synchroniser's first flop was unconstrained, so check_setup was not clean.
+OpenSTA counts an input without an input delay as unclocked, even where an
+exception covers its path. sq now has an input delay of 0 on clk, which only
+names its clock, and the 10 ns bound and the removed hold check stay as they
+were (Calibration logic flow, Constraints).
