@@ -446,8 +446,8 @@ a feedback pair twice as wide, and a gain stage run at 1 uA in place of
 second pole does not collapse at the trip, such as a clamped comparison
 node with a separate gain stage, is the remaining way and is not drawn.
 
-Peak to peak over mismatch, second attempt
-------------------------------------------
+Peak to peak over mismatch, second and third attempts
+-----------------------------------------------------
 
 A copy XMC 2% wider than now (103.7 um in fingers of 10.37 um) moved both
 thresholds down by 2% and brought the mismatch run at slow_cold to one
@@ -455,6 +455,12 @@ sample of 30 above 9.2 uA, worst 9.24 uA (carrier testbench, 30 seeds,
 extracted core). The duty cycle at fast_hot and 0 C then fell to 48.49%,
 below its row, because the ramp ran lower where the up and down slopes
 differ more, so the change was taken back.
+
+A copy 1% wider (102.7 um) left two samples of 30 above 9.2 uA, worst
+9.31 uA, with a nominal 8.83 uA (same testbench and seeds, extracted core).
+Sample 18 is the worst in every run, and the spread over the 30 seeds is
+8.55 to 9.31 uA, so about 0.15 uA more margin is needed than the copy can
+give before the duty cycle at fast_hot and 0 C leaves its row.
 
 Trim logic: count restarted at every period
 -------------------------------------------

@@ -1,0 +1,111 @@
+"""Datasheet curves from the run folders of a signoff run."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from luntri.measure import CarrierError, find_extremes, read_waveform  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+CORNER_TEMPS = {"typical": 27, "slow_cold": 0, "fast_hot": 70}
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+FIGURE_SIZE = (6.0, 3.4)
+DPI = 110
+
+
+class PlotError(Exception):
+    pass
+
+
+def figures_of(path):
+    """name = number lines of a bench's log, as a dict."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# carrier at three corners
+def carrier_corners(spec, out):
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        path = spec / "carrier" / corner / "carrier.txt"
+        waveform = read_waveform(path)
+        time, current = np.asarray(waveform.time), np.asarray(waveform.iout)
+        extremes = find_extremes(time, current)
+        troughs = extremes.time[~extremes.is_peak]
+        if len(troughs) < 4:
+            raise PlotError(f"{path} holds fewer than four troughs")
+
+        # two periods from a settled trough
+        start, end = troughs[-3], troughs[-1]
+        window = (time >= start) & (time <= end)
+        axis.plot(1e6 * (time[window] - start), 1e6 * current[window],
+                  color=COLOURS[corner], label=corner)
+    axis.set_xlabel("time from a trough (us)")
+    axis.set_ylabel("iout (uA)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    save(figure, out / "carrier_corners.png")
+
+
+# untrimmed frequency over temperature
+def frequency_temperature(spec, out):
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        points = {}
+        for temp, folder in ((0, f"{corner}_temp_0"), (70, f"{corner}_temp_70"),
+                             (CORNER_TEMPS[corner], corner)):
+            figures = figures_of(spec / "carrier" / folder / "post.log")
+            if "freq_khz" not in figures:
+                raise PlotError(f"no freq_khz in {folder}")
+            points[temp] = figures["freq_khz"]
+        temps = sorted(points)
+        freqs = [points[temp] for temp in temps]
+        axis.plot(temps, freqs, "o-", color=COLOURS[corner], label=corner)
+    axis.axhspan(140, 280, color="0.9", zorder=0)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("untrimmed frequency (kHz)")
+    axis.set_ylim(120, 300)
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper right", fontsize=8)
+    save(figure, out / "frequency_temperature.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m luntri.plots", description=__doc__)
+    parser.add_argument("spec", nargs="?", default="build/signoff/luntri/spec",
+                        help="the spec folder of a signoff run")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+    spec, out = Path(arguments.spec), Path(arguments.out)
+
+    try:
+        carrier_corners(spec, out)
+        frequency_temperature(spec, out)
+    except (PlotError, CarrierError) as exc:
+        print(f"plots: error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
