@@ -199,6 +199,12 @@ def mean_between(time, values, start, end):
 
 def fit_ramp(time, current, start, end, share=CENTRAL_SHARE):
     """Slope and largest deviation of a straight-line fit over the central share of a ramp."""
+    slope, _, _, deviation = fit_line(time, current, start, end, share)
+    return slope, deviation
+
+
+def fit_line(time, current, start, end, share=CENTRAL_SHARE):
+    """Slope, a point (time, current) on the line, and largest deviation of the fit of fit_ramp."""
     margin = 0.5 * (1 - share) * (end - start)
     t, y = _window(time, current, start + margin, end - margin)
 
@@ -213,7 +219,7 @@ def fit_ramp(time, current, start, end, share=CENTRAL_SHARE):
     y_mean = np.sum(weight * y) / np.sum(weight)
     slope = np.sum(weight * (t - t_mean) * (y - y_mean)) / np.sum(weight * (t - t_mean) ** 2)
     deviation = np.max(np.abs(y - y_mean - slope * (t - t_mean)))
-    return float(slope), float(deviation)
+    return float(slope), float(t_mean), float(y_mean), float(deviation)
 
 
 def largest_retrace(time, current, start, end, rising):
