@@ -6,10 +6,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := tests/cases/crossings.toml
 CROSSING_CORNERS := ss_1v4_70c,ff_1v4_70c,ff_1v95_0c,ss_passives_low,ff_passives_high
 
-.PHONY: carrier test pytest signoff sim mismatch300 crossings layout layout-plot clean
+.PHONY: carrier model test pytest signoff sim mismatch300 crossings layout layout-plot clean
 
 carrier:
 	signoff sim $(CONFIG) carrier --corner $(CORNER) --samples 0
+
+# model fit, trim search and agreement at one corner
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # 300 mismatch samples of the carrier at slow_cold, one ngspice a core
 mismatch300:

@@ -26,8 +26,8 @@ SLOWEST_KHZ = 140.0
 MIN_PERIODS = 3
 
 # A settled carrier repeats itself closely, so a period further than this
-# from the median means it had not settled or is not a clean triangle.
-PERIOD_SPREAD = 0.02
+# from the later ones means it had not settled or is not a clean triangle.
+PERIOD_SPREAD = 0.01
 
 # Icarus counts the model over 32 periods with 1 ps resolution, so it must
 # agree with the closed-form frequency far better than this.
@@ -146,14 +146,24 @@ def fit_carrier(time, iout, settle_time, min_periods=MIN_PERIODS):
         raise ModelError(f"carrier shows {len(run)} complete periods in a row after "
                          f"{1e6 * settle_time:.1f} us, at least {min_periods} needed")
 
+    # Start-up at slow corners and 70 C can outlast settle_time, so the fit
+    # starts where the periods stay within the spread of the later ones.
+    lengths = np.array([extremes.time[period[2]] - extremes.time[period[0]] for period in run])
+    reference = np.median(lengths[len(lengths) // 2:])
+    regular = np.abs(lengths / reference - 1) <= PERIOD_SPREAD
+    first = len(run)
+    while first > 0 and regular[first - 1]:
+        first -= 1
+    if len(run) - first < min_periods:
+        raise ModelError(f"carrier has not settled: {len(run) - first} periods in a row within "
+                         f"{100 * PERIOD_SPREAD:g}% of the last ones after {1e6 * settle_time:.1f} us, "
+                         f"at least {min_periods} needed")
+    run = run[first:]
+
     starts = np.array([extremes.time[period[0]] for period in run])
     tops = np.array([extremes.time[period[1]] for period in run])
     ends = np.array([extremes.time[period[2]] for period in run])
     lengths = ends - starts
-    spread = np.max(np.abs(lengths / np.median(lengths) - 1))
-    if spread > PERIOD_SPREAD:
-        raise ModelError(f"carrier periods differ by {100 * spread:.1f}% after "
-                         f"{1e6 * settle_time:.1f} us, so it has not settled")
 
     # straight ramps
     up = [fit_line(time, iout, start, top) for start, top in zip(starts, tops)]
@@ -444,7 +454,7 @@ def run_carrier(corner, temp, code, expected_khz=SLOWEST_KHZ):
     output = f"{tag}.txt"
 
     # Run long enough for the fitted periods at a carrier 20% slower than expected.
-    stop_us = RAMP_US + SETTLE_US + (FIT_PERIODS + 1) * 1e3 / (0.8 * expected_khz)
+    stop_us = RAMP_US + SETTLE_US + (FIT_PERIODS + 2) * 1e3 / (0.8 * expected_khz)
     run_ngspice(corner.folder, tag, carrier_deck(corner, temp, code, stop_us, output))
     return fit_carrier_file(corner.folder / output, 1e-6 * (RAMP_US + SETTLE_US))
 
