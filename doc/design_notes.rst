@@ -415,3 +415,38 @@ XA1's gate within 2 to 3 degrees and gave 57 degrees or more there. That
 formula assumes XA1 is the only one-way element between x and y. In the
 drawn trigger XGF drives XFBN's gate from x, so the formula does not apply
 as it stands, and the margin of the drawn trigger's stage stays unconfirmed.
+
+Model turning at the extremes of iout
+-------------------------------------
+
+The first fit of the carrier model took the slopes from straight-line fits
+over the central 80% of each ramp and the turn levels from the extremes of
+iout. At typical and 27 C the model then ran at 202.31 kHz at code 32
+against 193.96 kHz on the transistors (4.3%), and model_agreement read
+4.43% (model testbench, all three temperatures at typical, extracted core).
+The turns of the transistor carrier are rounded, and the rounding costs
+about 0.2 us a period that a sharp triangle between the extremes does not
+have. The model now turns where the fitted ramps meet, which puts the turn
+levels about 0.3 uA outside the extremes and moves that time into T_HI and
+T_LO. The error at code 32 fell to 0.04%, and to 0.44% and 0.09% at codes
+16 and 48 (model testbench at typical, extracted core).
+
+Temperature of the model testbench's decks
+------------------------------------------
+
+The decks of the model testbench include the corner's header, which sets
+``.temp`` to the corner's temperature. An ``.options temp=70`` line after
+it left a test deck at 27 C. A second ``.temp`` line after the header
+replaces the first, and the decks use that.
+
+Slow start-up at slow_cold and 70 C
+-----------------------------------
+
+At slow_cold and 70 C the carrier takes about 19 us after the supply ramp
+to reach regular periods, and its first period after the 12 us settling
+time was 2.0% longer than the later ones (6.21 against 6.08 us) while the
+peaks were still rising from 9.5 to 10.3 uA. The fit refused it in one
+run of the planted DAC fault and passed it narrowly (1.8%) in a clean
+run. The fit now starts from the first period after which every period
+stays within 1% of the later ones, and each carrier run lasts one period
+longer so that at least three remain.

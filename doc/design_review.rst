@@ -48,8 +48,9 @@ pending list of the sign-off configuration.
        cycle of 48.5%.
      - major
      - The model takes both slopes and both delays.
-     - carrier testbench prints both slopes. The model, its agreement row
-       and its check at codes 16, 32 and 48 are not built yet.
+     - model testbench: model_agreement at every corner, and row
+       model_codes (at most 3% at codes 16, 32 and 48, typical); pytest
+       cases with unequal slopes in both orders (tests/test_model_bench.py)
    * - R4
      - With K = 1 the typical carrier runs at 145 to 178 kHz.
      - major
@@ -92,8 +93,10 @@ pending list of the sign-off configuration.
        the block parameters taken at that temperature, and report the worst
        trimmed frequency, done time and agreement. The bias DAC testbench
        sweeps every code and checks monotonicity and DNL on the transistors.
-     - bias DAC testbench (every code, every corner). The model testbench
-       is not built yet, so the rule stands in the pending list.
+     - bias DAC testbench (every code, every corner); the model testbench
+       trims every corner at its own temperature and at 0 C and 70 C. The
+       planted swap is not caught by trimmed_frequency (worst 197.6 kHz),
+       so it stands in the pending list.
    * - R8
      - The dump replica returned the steered capacitor currents into S1, so
        S1 stepped by about 2 I_C at every reversal and iout moved 0.28 uA

@@ -1,0 +1,287 @@
+Carrier model and its testbench
+===============================
+
+The calibration logic is verified against carrier_model.sv, a real-number
+model of the carrier, because a trim search of 32-period counts takes
+about a millisecond and is far too long for the transistors. The model
+ramps I_tri up at s_up = K_UP I_tun(code) and down at s_dn = K_DN I_tun(code),
+and reverses at I_HI + s_up T_HI and at I_LO - s_dn T_LO. Its frequency at a
+code is therefore::
+
+    f = 1 / (P / s_up + P / s_dn),   P = I_HI - I_LO + s_up T_HI + s_dn T_LO
+
+The model testbench (bench ``model``, ``python3 -m luntri.model_bench``)
+fits these parameters to the transistors at every corner, runs the trim
+search of trim_calibration against the fitted model in Icarus, and then
+simulates the transistor carrier at the code that the search chose.
+
+Fitted parameters
+-----------------
+
+Every parameter comes from ngspice runs that the testbench makes at the
+corner and temperature being trimmed. They include $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the core is its extracted layout, and bias_dac,
+output_mirror, the Schmitt trigger alone and the current switch are
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Taken from
+   * - ITUN_FILE
+     - I_tun at each of the 64 codes, in uA
+     - DC sweep of bias_dac fed by the reference fixture, with the itun
+       pin held at its mean level in the carrier run
+   * - K_UP, K_DN
+     - up and down slope per uA of I_tun, in 1/us
+     - carrier at code 32, slope of iout divided by I_tun(32)
+   * - I_HI, I_LO
+     - static thresholds, in uA of iout
+     - Schmitt trigger on a slowed triangle, read on iout
+   * - T_HI, T_LO
+     - time from a threshold to the turn, in us
+     - (peak - I_HI) / s_up and (I_LO - trough) / s_dn
+   * - T_START
+     - time from the end of the supply ramp to the first settled trough
+     - carrier at code 32
+   * - I_MID
+     - I_tun(32), used by the model only without ITUN_FILE
+     - bias_dac sweep
+
+The carrier run is the luntri top of the carrier testbench at code 32: a
+2 us supply ramp, the reference fixture, trim bits through buffer cells,
+the PWM comparator's input on iout and a flip-flop on sq. The fit waits
+12 us after the ramp, then takes the periods from the first one after which
+every period stays within 1% of the later ones. At least three are needed.
+Each ramp is fitted with a straight line over its central 80%, as the
+carrier measurement does. The turns of the transistor carrier are rounded,
+so the extremes of iout lie inside the triangle of the fitted ramps. A model
+that turned at those extremes ran 4.3% fast at typical. The model therefore
+turns where the fitted ramps meet. At typical and 27 C these points are
+10.63 and 1.40 uA, while the extremes of iout are 10.35 and 1.51 uA.
+
+The thresholds are read on iout, the same copy as the slopes. The
+Schmitt trigger schematic is driven as in the schmitt testbench, with an
+M9 stand-in on tri_gate and a sink that crosses each threshold at a
+fortieth of the carrier slope. The real output_mirror also sits on tri_gate
+with the PWM comparator's input as its load, and the threshold is the
+value of iout at the moment dir crosses vdd/2. The mirror's gain error is
+then common to the thresholds, the slopes and the turn levels. T_HI and
+T_LO come out at 125 to 190 ns, well above the 50 ns decision delay of the
+trigger, because they also carry the rounding of the turns and the longer
+decision of the extracted trigger.
+
+Each corner is fitted and trimmed at its own temperature and again at
+0 C and 70 C, with every block run at that temperature. The decks set the
+temperature with a ``.temp`` line after the header, which replaces the
+header's own. An ``.options temp`` line does not.
+
+Trim and agreement
+------------------
+
+tb/trim_run.sv is compiled with the fitted parameters and run from rst_n,
+with the model started at t = 0 and rst_n released at 1 us. It prints the
+chosen code, fault, the time from reset release to done, and the model's
+frequency over 32 periods at the held code. The testbench checks that this
+frequency is within 0.2% of the formula above, so that the model reads its
+parameters as they were fitted. The transistor carrier is then simulated at
+the chosen code. Where the search ends at 32, the fitting run at code 32 is
+used again, since the deck is the same. The agreement is
+``100 |f_transistor - f_model| / f_transistor``.
+
+At the typical corner and 27 C the transistors are also run at codes 16
+and 48, and the model at 16, 32 and 48 with ``+fixed_code``. The largest
+error of the three is code_error_pct.
+
+The judged figures of a corner are the worst over its temperatures. For
+trimmed_khz that is the one farthest from 200 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Meaning
+   * - trimmed_khz
+     - trimmed_frequency
+     - model frequency at the chosen code, farthest from 200 kHz
+   * - done_us
+     - trim_time
+     - longest time from reset release to done
+   * - agreement_pct
+     - model_agreement
+     - largest model error at the chosen code
+   * - code_error_pct
+     - model_codes (typical)
+     - largest model error at codes 16, 32 and 48
+   * - NAME_0c, NAME_27c, NAME_70c
+     -
+     - each temperature's figures, fitted parameters and untrimmed frequency
+
+A simulation that fails, a record that cannot be fitted and a figure
+that is not printed all end the testbench with exit status 1 and no
+figures.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/luntri.toml model --corner
+typical,slow_cold,fast_hot``. Untrimmed and transistor frequencies are from
+the extracted core with the bias DAC and the output mirror as schematics.
+Trimmed frequencies are from the model in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Untrimmed
+     - Code
+     - Trimmed, model
+     - Transistors at the code
+     - Agreement
+     - Done
+   * - typical
+     - 27 C
+     - 193.96 kHz
+     - 34
+     - 199.19 kHz
+     - 199.33 kHz
+     - 0.07%
+     - 972 us
+   * - typical
+     - 0 C
+     - 202.07 kHz
+     - 31
+     - 199.42 kHz
+     - 199.43 kHz
+     - 0.01%
+     - 1085 us
+   * - typical
+     - 70 C
+     - 180.94 kHz
+     - 40
+     - 200.75 kHz
+     - 200.29 kHz
+     - 0.23%
+     - 1001 us
+   * - slow_cold
+     - 0 C
+     - 180.40 kHz
+     - 40
+     - 199.70 kHz
+     - 200.07 kHz
+     - 0.19%
+     - 1005 us
+   * - slow_cold
+     - 70 C
+     - 164.24 kHz
+     - 48
+     - 199.72 kHz
+     - 198.60 kHz
+     - 0.57%
+     - 1034 us
+   * - fast_hot
+     - 70 C
+     - 199.42 kHz
+     - 32
+     - 199.41 kHz
+     - 199.42 kHz
+     - 0.00%
+     - 953 us
+   * - fast_hot
+     - 0 C
+     - 223.00 kHz
+     - 24
+     - 198.22 kHz
+     - 198.90 kHz
+     - 0.34%
+     - 1006 us
+
+The judged figures are 198.22 kHz (fast_hot), 1084.8 us (typical) and
+0.57% (slow_cold), against 196 to 204 kHz, 1500 us and 3%.
+
+At typical and 27 C the model is within 0.44% of the transistors over the
+trim range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Transistors
+     - Model
+     - Error
+   * - 16
+     - 150.71 kHz
+     - 150.04 kHz
+     - 0.44%
+   * - 32
+     - 193.96 kHz
+     - 193.89 kHz
+     - 0.04%
+   * - 48
+     - 235.35 kHz
+     - 235.13 kHz
+     - 0.09%
+
+The fitted slopes at typical and 27 C are 3.570 uA/us up and 3.585 uA/us
+down, with I_tun(32) = 1.0006 uA, I_HI = 10.097 uA, I_LO = 2.007 uA,
+T_HI = 148 ns and T_LO = 169 ns. Every fitted value is printed by the
+testbench under its own name.
+
+The testbench runs one ngspice at a time. Each temperature takes a carrier
+run of 16 to 32 s, a Schmitt run of 7 to 9 s, a DAC sweep of about 1 s and,
+unless the code stays at 32, a second carrier run of 16 to 21 s. Icarus
+takes well under a second. In the run above, with the three corners side
+by side on three cores, typical took 188 s, slow_cold 108 s and fast_hot
+95 s.
+
+Planted DAC swap
+----------------
+
+tests/faults/dac_bit_swap.patch swaps the drains of the 8-unit and 16-unit
+sources of the bias DAC. Codes whose bits 3 and 4 are equal keep their
+tuning current, so the carrier at code 32 does not change. The model is
+fitted from the swapped DAC, so it still agrees with the transistors, and
+only the trim search can show the swap. With the patch applied to a copy
+of the project (``signoff sim signoff/luntri.toml model`` at the three
+corners), the search ended on other codes at four of the seven corner and
+temperature pairs, but every trimmed frequency stayed inside 196 to
+204 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Code, clean
+     - Code, swapped
+     - Trimmed, swapped
+   * - typical
+     - 70 C
+     - 40
+     - 48
+     - 200.73 kHz
+   * - slow_cold
+     - 0 C
+     - 40
+     - 48
+     - 199.58 kHz
+   * - slow_cold
+     - 70 C
+     - 48
+     - 55
+     - 197.60 kHz
+   * - fast_hot
+     - 0 C
+     - 24
+     - 25
+     - 201.31 kHz
+
+Often the search simply lands on a code with the same current (48 with the
+swap is 40 without it). The fault is therefore not caught by
+trimmed_frequency at the judged corners, and it stands in the pending
+list. The bias DAC testbench does see it, with dac_monotonic and dac_dnl
+missed at typical.
