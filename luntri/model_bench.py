@@ -499,8 +499,9 @@ def parse_thresholds(output):
         if not match:
             raise ModelError(f"Schmitt run gave no {name}")
         values[name] = float(match.group(1))
-    if not values["threshold_lo_ua"] < values["threshold_hi_ua"]:
-        raise ModelError("Schmitt thresholds are not in order")
+    # A failed measure leaves the zero that the deck set before it.
+    if not 0 < values["threshold_lo_ua"] < values["threshold_hi_ua"]:
+        raise ModelError("Schmitt thresholds are not two positive currents in order")
     return Thresholds(high_ua=values["threshold_hi_ua"], low_ua=values["threshold_lo_ua"])
 
 

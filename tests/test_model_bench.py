@@ -162,6 +162,8 @@ def test_thresholds_must_be_printed():
     assert model_bench.parse_thresholds("threshold_hi_ua 10.1\nthreshold_lo_ua 2.0\n").high_ua == 10.1
     with pytest.raises(ModelError, match="threshold_lo_ua"):
         model_bench.parse_thresholds("threshold_hi_ua 10.1\n")
+    with pytest.raises(ModelError, match="positive"):
+        model_bench.parse_thresholds("threshold_hi_ua 10.1\nthreshold_lo_ua 0\n")
 
 
 def test_bench_outside_signoff():
