@@ -173,16 +173,19 @@ Faults
      - 32 rises without three agreeing periods
      - 32
    * - carrier above the trim range
-     - final code 0 and N(1) · 66 ≤ 320 · 61, so the rounding rule would ask
-       for a code below 0
+     - final code 0 and N(1) ≤ 304, so code 1 ran above 210.4 kHz and code 0
+       stays above 204 kHz
      - 0
    * - carrier below the trim range
-     - final code 63 and N(63) · 190 > 320 · 191, so the rounding rule would
-       ask for a code above 63
+     - final code 63 and N(63) ≥ 327, so code 63 runs below 196 kHz
      - 63
 
-The range checks apply the keep test half a code beyond the end code, using
-the count of the last step, so no extra count is needed. A carrier far
+The range checks flag an end code that leaves the carrier outside 200 kHz
+within 2%, using the count of the last step, so no extra count is needed.
+They compare the accumulated product N · (64 + 2c) of that step with 62,129
+at code 63 and 20,064 at code 1. A first version applied the keep test half
+a code beyond the end code, and so raised fault on a 140 kHz carrier that
+code 63 trimmed to 199.3 kHz. A carrier far
 below the range takes long to reach done (5.1 ms for 30 kHz at code 32),
 because its counts saturate only after 1023 cycles at each step.
 

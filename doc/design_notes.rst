@@ -557,3 +557,30 @@ run of the planted DAC fault and passed it narrowly (1.8%) in a clean
 run. The fit now starts from the first period after which every period
 stays within 1% of the later ones, and each carrier run lasts one period
 longer so that at least three remain.
+
+Range fault on a carrier that trims in range
+--------------------------------------------
+
+The range check first applied the keep test half a code beyond the end
+code. Model carriers spread over the untrimmed range on the fitted DAC of
+typical showed that a 140 kHz carrier reached code 63 at 199.3 kHz and
+still raised fault, because code 63.5 would have been nearer. The check
+now raises fault only when the end code leaves the carrier outside 200 kHz
+within 2% (N(63) of 327 or more, N(1) of 304 or less), and the logic
+testbench has carriers at 134.5, 133 and 392 kHz on either side of that
+edge. With the old check the 134.5 kHz case fails twice.
+
+Bit swap in the DAC that the trim search hides
+----------------------------------------------
+
+With the 8-unit and 16-unit sources of bias_dac swapped, the trim search
+still ended within 196 to 204 kHz at every corner and temperature (model
+testbench, extracted core), because the carriers there need codes 24 to 48
+and the successive approximation finds its way round the swapped weights.
+The swap misleads the search only when the five lower bits of the needed
+code lie between 16 and 23, which is an untrimmed carrier of about 147 to
+160 kHz or 233 to 267 kHz. The model testbench therefore also trims model
+carriers at every 10 kHz from 140 to 280 kHz with the corner's own fitted
+DAC table and its slope ratio and delays (row trim_range), and the planted
+swap is aimed at that row.
+

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +32,10 @@ PERIOD_SPREAD = 0.01
 # Icarus counts the model over 32 periods with 1 ps resolution, so it must
 # agree with the closed-form frequency far better than this.
 MODEL_CHECK_PCT = 0.2
+
+# Untrimmed carriers that the specification allows, trimmed with this
+# corner's tuning DAC and fitted model.
+RANGE_KHZ = tuple(range(140, 281, 10))
 
 SOURCES = ("tb/trim_run.sv", "model/carrier_model.sv", "rtl/trim_calibration.sv")
 
@@ -117,6 +121,7 @@ class TrimResult:
     thresholds: Thresholds
     itun_mid_ua: float
     code_errors: dict = field(default_factory=dict)
+    range_results: dict = field(default_factory=dict)
 
 
 # fitting
@@ -229,6 +234,22 @@ def model_khz(parameters, itun_ua):
     s_dn = parameters.k_dn * itun_ua
     swing = parameters.i_hi - parameters.i_lo + s_up * parameters.t_hi + s_dn * parameters.t_lo
     return 1e3 / (swing / s_up + swing / s_dn)
+
+
+def scaled_to(parameters, itun_ua, target_khz):
+    """The parameters with both slopes scaled so that the model runs at target_khz."""
+    low, high = 1e-3, 1e3
+    for _ in range(200):
+        middle = (low * high) ** 0.5
+        trial = replace(parameters, k_up=parameters.k_up * middle, k_dn=parameters.k_dn * middle)
+        if model_khz(trial, itun_ua) < target_khz:
+            low = middle
+        else:
+            high = middle
+    scaled = replace(parameters, k_up=parameters.k_up * high, k_dn=parameters.k_dn * high)
+    if error_pct(target_khz, model_khz(scaled, itun_ua)) > 1e-3:
+        raise ModelError(f"no slope scale gives {target_khz:g} kHz at mid code")
+    return scaled
 
 
 def error_pct(transistor_khz, model):
@@ -505,11 +526,11 @@ def parse_thresholds(output):
     return Thresholds(high_ua=values["threshold_hi_ua"], low_ua=values["threshold_lo_ua"])
 
 
-def compile_model(corner, temp, parameters, itun_path):
+def compile_model(corner, temp, parameters, itun_path, tag=""):
     missing = [source for source in SOURCES if not (ROOT / source).is_file()]
     if missing:
         raise ModelError(f"{', '.join(missing)} missing, so the model cannot be run")
-    binary = corner.folder / f"trim_run_{_temp_text(temp)}c.vvp"
+    binary = corner.folder / f"trim_run_{_temp_text(temp)}c{tag}.vvp"
     command = ["iverilog", "-g2012", "-s", "trim_run", "-o", str(binary)]
     for name, value in parameters.as_verilog().items():
         command += ["-P", f"trim_run.{name}={value:.9g}"]
@@ -549,7 +570,7 @@ def check_model(parameters, itun, code, icarus_khz):
                          f"but its parameters give {formula:.3f} kHz")
 
 
-def trim_at(corner, temp, check_codes=False):
+def trim_at(corner, temp, check_codes=False, check_range=False):
     started = clock.monotonic()
 
     # block parameters at this temperature
@@ -580,6 +601,16 @@ def trim_at(corner, temp, check_codes=False):
                         agreement_pct=error_pct(transistor[code], trimmed_khz), parameters=parameters,
                         fit=fit, thresholds=thresholds, itun_mid_ua=float(itun[MID_CODE]))
 
+    # carriers over the untrimmed range, on this corner's DAC
+    if check_range:
+        for target in RANGE_KHZ:
+            scaled = scaled_to(parameters, itun[MID_CODE], target)
+            binary_range = compile_model(corner, temp, scaled, itun_path, f"range{target}")
+            range_values = run_model(binary_range)
+            range_code, range_fault, range_khz = expect(
+                range_values, ("code", "fault", "model_khz"), "trim_run")
+            result.range_results[target] = (int(range_code), int(range_fault), range_khz)
+
     # model against transistors over the trim range
     if check_codes:
         for check in CHECK_CODES:
@@ -604,6 +635,10 @@ def figures(corner, results):
     for result in results:
         if result.code_errors:
             lines["code_error_pct"] = max(error for _, _, error in result.code_errors.values())
+        if result.range_results:
+            lines["range_error_pct"] = max(100 * abs(khz - TARGET_KHZ) / TARGET_KHZ
+                                           for _, _, khz in result.range_results.values())
+            lines["range_faults"] = sum(fault for _, fault, _ in result.range_results.values())
     for result in results:
         suffix = f"_{_temp_text(result.temp)}c"
         parameters = result.parameters
@@ -627,6 +662,9 @@ def figures(corner, results):
             f"k_up{suffix}": parameters.k_up,
             f"k_dn{suffix}": parameters.k_dn,
         })
+        for target, (code, fault, khz) in sorted(result.range_results.items()):
+            lines[f"range_code_{target}khz"] = code
+            lines[f"range_khz_{target}khz"] = khz
         for check, (transistor, model, error) in sorted(result.code_errors.items()):
             lines[f"transistor_khz_code{check}"] = transistor
             lines[f"model_khz_code{check}"] = model
@@ -647,7 +685,8 @@ def main(environ=None):
     try:
         corner = Corner.from_environ(environ)
         corner.folder.mkdir(parents=True, exist_ok=True)
-        results = [trim_at(corner, temp, check_codes=(corner.name == "typical" and temp == corner.temp))
+        results = [trim_at(corner, temp, check_codes=(corner.name == "typical" and temp == corner.temp),
+                           check_range=(temp == corner.temp))
                    for temp in corner.temperatures()]
         lines = figures(corner, results)
     except (ModelError, OSError) as exc:

@@ -29,9 +29,12 @@ module trim_calibration (
   // carrier, which must reach the range check.
   localparam logic [9:0] PERIOD_MIN = 10'd4;
 
-  // Bounds of the range check at the end codes: 320 * 191 and 320 * 61
-  localparam logic [17:0] TOP_BOUND    = 18'd61120;
-  localparam logic [17:0] BOTTOM_BOUND = 18'd19520;
+  // Range check at the end codes, on the product of the last step. Code 63
+  // faults when its own count gives less than 196 kHz (N >= 327, times
+  // 190). Code 0 faults when code 1 ran above 210.4 kHz (N <= 304, times
+  // 66), which puts code 0 above 204 kHz.
+  localparam logic [17:0] TOP_BOUND    = 18'd62129;
+  localparam logic [17:0] BOTTOM_BOUND = 18'd20064;
 
   logic [1:0] state;
   logic [5:0] code;

@@ -3,7 +3,7 @@
 // Self-checking testbench of trim_calibration around carrier_model
 module logic_tb;
 
-  localparam int CASES = 15;
+  localparam int CASES = 18;
   localparam real TIMEOUT_NS = 12.0e6;
 
   logic clk = 1'b0;
@@ -35,6 +35,14 @@ module logic_tb;
       case_120 (.clk(clk), .failures(failures[7]), .finished(finished[7]));
   calibration_case #(.NAME("420k"), .UNTRIMMED_KHZ(420.0), .EXPECT_FAULT(1), .EXPECT_CODE(0))
       case_420 (.clk(clk), .failures(failures[8]), .finished(finished[8]));
+
+  // carriers that need an end code, just inside and just outside 2%
+  calibration_case #(.NAME("134k5_edge"), .UNTRIMMED_KHZ(134.5), .EXPECT_CODE(63))
+      case_134 (.clk(clk), .failures(failures[15]), .finished(finished[15]));
+  calibration_case #(.NAME("133k_edge"), .UNTRIMMED_KHZ(133.0), .EXPECT_FAULT(1), .EXPECT_CODE(63))
+      case_133 (.clk(clk), .failures(failures[16]), .finished(finished[16]));
+  calibration_case #(.NAME("392k_edge"), .UNTRIMMED_KHZ(392.0), .EXPECT_CODE(0))
+      case_392 (.clk(clk), .failures(failures[17]), .finished(finished[17]));
 
   // no sq, and sq that stops during the search
   calibration_case #(.NAME("no_sq"), .CARRIER(0), .EXPECT_FAULT(1), .EXPECT_CODE(32),

@@ -42,6 +42,10 @@ module trim_run #(
       .clk(clk), .rst_n(rst_n), .sq(sq), .trim(trim), .done(done), .fault(fault)
   );
 
+  // search trace for the datasheet
+  always @(trim)
+    if (!fixed && rst_n) $display("trace %.3f us code %0d", ($realtime - RESET_RELEASE_NS) / 1000.0, trim);
+
   // frequency over whole periods at the held code
   task automatic measure_khz(output real khz);
     real first;

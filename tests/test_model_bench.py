@@ -172,3 +172,21 @@ def test_bench_outside_signoff():
 
 def test_worst_trimmed_frequency():
     assert model_bench.farthest_from_target([199.0, 203.5, 197.0]) == 203.5
+
+
+@pytest.mark.parametrize("target", [140.0, 200.0, 280.0])
+def test_slopes_scaled_to_a_frequency(target):
+    parameters = model_bench.ModelParameters(k_up=3.0, k_dn=3.6, i_hi=10.0, i_lo=2.0, t_hi=0.15,
+                                             t_lo=0.12, i_mid=1.0, t_start=1.0)
+    scaled = model_bench.scaled_to(parameters, 1.0, target)
+    assert model_bench.model_khz(scaled, 1.0) == pytest.approx(target, rel=1e-5)
+    assert scaled.k_dn / scaled.k_up == pytest.approx(1.2)
+    assert (scaled.t_hi, scaled.i_hi) == (parameters.t_hi, parameters.i_hi)
+
+
+def test_unreachable_frequency():
+    parameters = model_bench.ModelParameters(k_up=3.0, k_dn=3.0, i_hi=10.0, i_lo=2.0, t_hi=1.0,
+                                             t_lo=1.0, i_mid=1.0, t_start=1.0)
+    # the delays alone take 4 us a period, so 600 kHz cannot be reached
+    with pytest.raises(ModelError):
+        model_bench.scaled_to(parameters, 1.0, 600.0)
