@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from luntri.measure import CarrierError, find_extremes, read_waveform  # noqa: E402
+from luntri.model_bench import ModelParameters, model_khz  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 CORNER_TEMPS = {"typical": 27, "slow_cold": 0, "fast_hot": 70}
@@ -90,6 +91,65 @@ def frequency_temperature(spec, out):
     save(figure, out / "frequency_temperature.png")
 
 
+# frequency against trim code, model with transistor points
+def frequency_code(spec, out):
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        figures = figures_of(folder / "command.log")
+        suffix = f"_{CORNER_TEMPS[corner]}c"
+        parameters = ModelParameters(
+            k_up=figures[f"k_up{suffix}"], k_dn=figures[f"k_dn{suffix}"],
+            i_hi=figures[f"i_hi_ua{suffix}"], i_lo=figures[f"i_lo_ua{suffix}"],
+            t_hi=1e-3 * figures[f"t_hi_ns{suffix}"], t_lo=1e-3 * figures[f"t_lo_ns{suffix}"],
+            i_mid=figures[f"itun_mid_ua{suffix}"], t_start=0.0)
+        itun_path = folder / f"itun_{CORNER_TEMPS[corner]}c.txt"
+        if not itun_path.is_file():
+            raise PlotError(f"{itun_path} is missing")
+        itun = np.loadtxt(itun_path)
+        if itun.shape != (64,):
+            raise PlotError(f"{itun_path} does not hold 64 codes")
+        codes = np.arange(64)
+        axis.plot(codes, [model_khz(parameters, value) for value in itun],
+                  color=COLOURS[corner], label=f"{corner}, model")
+        axis.plot([32, figures[f"code{suffix}"]],
+                  [figures[f"untrimmed_khz{suffix}"], figures[f"transistor_khz{suffix}"]],
+                  "o", color=COLOURS[corner], markerfacecolor="none")
+        checks = [(code, figures[f"transistor_khz_code{code}"]) for code in (16, 48)
+                  if f"transistor_khz_code{code}" in figures]
+        if checks:
+            axis.plot(*zip(*checks), "o", color=COLOURS[corner], markerfacecolor="none")
+    axis.axhline(200, color="0.5", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("frequency (kHz)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="upper left", fontsize=8, title="circles: transistors", title_fontsize=8)
+    save(figure, out / "frequency_code.png")
+
+
+# trim search on the model at typical
+def trim_search(spec, out):
+    path = spec / "model" / "typical" / "trim_run_27c.log"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    steps = [(float(time), int(code)) for time, code in
+             re.findall(r"^trace ([-0-9.]+) us code (\d+)$", path.read_text(), re.MULTILINE)]
+    done = figures_of(path).get("done_us")
+    if not steps or done is None:
+        raise PlotError(f"{path} holds no search trace")
+    times = [0.0] + [time for time, _ in steps] + [done]
+    codes = [32] + [code for _, code in steps] + [steps[-1][1]]
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.step(times, codes, where="post", color=COLOURS["typical"])
+    axis.axvline(done, color="0.5", linewidth=0.8, linestyle="--")
+    axis.annotate("done", (done, codes[-1]), textcoords="offset points", xytext=(4, 6), fontsize=8)
+    axis.set_xlabel("time from reset release (us)")
+    axis.set_ylabel("trim code")
+    axis.set_ylim(0, 63)
+    axis.grid(True, alpha=0.3)
+    save(figure, out / "trim_search.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m luntri.plots", description=__doc__)
     parser.add_argument("spec", nargs="?", default="build/signoff/luntri/spec",
@@ -101,7 +161,9 @@ def main(argv=None):
     try:
         carrier_corners(spec, out)
         frequency_temperature(spec, out)
-    except (PlotError, CarrierError) as exc:
+        frequency_code(spec, out)
+        trim_search(spec, out)
+    except (PlotError, CarrierError, KeyError) as exc:
         print(f"plots: error: {exc}", file=sys.stderr)
         return 1
     return 0
