@@ -78,10 +78,13 @@ pending list of the sign-off configuration.
      - A carrier outside the trim range ends at code 0 or 63 with done high
        and fault low.
      - minor
-     - fault rises with done when the end code's keep test still points
-       outward.
+     - fault rises with done when the end code leaves the carrier outside
+       200 kHz within 2%.
      - row logic_bench: the logic testbench runs model carriers at 30, 120
-       and 420 kHz and expects done and fault.
+       and 420 kHz and expects done and fault, and carriers at 133, 134.5
+       and 392 kHz on either side of the 2% edge; row trim_range_faults
+       (no fault on model carriers from 140 to 280 kHz on each corner's
+       DAC)
    * - S1
      - Temperature and MIM shifts cancel at the judged corners, so every
        trim search ends near code 32. A bias DAC with the 8-unit and 16-unit
@@ -95,8 +98,10 @@ pending list of the sign-off configuration.
        sweeps every code and checks monotonicity and DNL on the transistors.
      - bias DAC testbench (every code, every corner); the model testbench
        trims every corner at its own temperature and at 0 C and 70 C. The
-       planted swap is not caught by trimmed_frequency (worst 197.6 kHz),
-       so it stands in the pending list.
+       swap still trims to 197.6 kHz at worst there, because those
+       carriers need codes 24 to 48, so the model testbench also trims
+       model carriers from 140 to 280 kHz on each corner's fitted DAC (row
+       trim_range, at most 2%), and fault_dac_bit_swap fails that row.
    * - R8
      - The dump replica returned the steered capacitor currents into S1, so
        S1 stepped by about 2 I_C at every reversal and iout moved 0.28 uA
