@@ -122,9 +122,12 @@ each sq period from rise to rise and start the search only after three
 consecutive periods that agree. A period agrees with the one before when
 they differ by at most 20% plus one clock cycle. The extra cycle covers the
 quantisation of a short period: a 420 kHz carrier reads 4 or 5 cycles,
-which differ by 25%. Periods under 4 cycles (2 us) are rejected outright,
-which removes a glitch burst at 0.85 us half-periods. If 32 rises pass
-without three agreeing periods, the search ends with fault.
+which differ by 25%. A period that reads under 4 cycles does not count
+towards qualification, so a glitch burst at 0.85 us half-periods, which
+reads 3 and 4 cycles in turn, never gives three plausible periods in a row.
+Any period above 1.5 us can read 4 cycles, so a steady burst at 2 us can
+still qualify. If 32 rises pass without three agreeing periods, the search
+ends with fault.
 
 Counting and search
 -------------------
@@ -181,7 +184,9 @@ Faults
      - 63
 
 The range checks flag an end code that leaves the carrier outside 200 kHz
-within 2%, using the count of the last step, so no extra count is needed.
+within 2%, to the resolution of one count (about 0.3%, so the edge lies
+between 195.7 and 196.3 kHz with the phase of sq), using the count of the
+last step, so no extra count is needed.
 They compare the accumulated product N · (64 + 2c) of that step with 62,129
 at code 63 and 20,064 at code 1. A first version applied the keep test half
 a code beyond the end code, and so raised fault on a 140 kHz carrier that
@@ -251,7 +256,7 @@ its present value with the new slopes. I_tun comes from a file of 64 lines
      - I_tri in uA, exact at each turn and refreshed every 10 ns
 
 The defaults give 200.0 kHz at code 32 with 8.26 uA peak to peak, and
-105.3 to 283.2 kHz over the codes.
+101.6 to 292.3 kHz over the codes.
 
 tb/trim_run.sv runs one search with every model parameter passed through
 (``iverilog -g2012 -P trim_run.K_UP=3.1 -P trim_run.ITUN_FILE="\"itun.txt\""``).
@@ -301,6 +306,18 @@ neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
    * - glitch_first_period
      - 160 kHz with a 127 ns pulse in its first high half
      - trimmed as 160k
+   * - irregular_start
+     - 215 kHz from 45 us, after pulses 3.0, 3.2, 9.0 and 4.0 us apart
+     - code 27, which needs the full three-period qualification
+   * - 134k5_edge, 133k_edge, 392k_edge
+     - carriers that need an end code, inside and outside 2% of 200 kHz
+     - code 63 without and with fault, code 0 without fault
+   * - 600k_unsettled
+     - 600 kHz, periods too short to qualify
+     - code 32 and fault
+   * - late_start
+     - 180 kHz whose first edge comes 50 us after reset release
+     - trimmed, no fault from the 64 us watchdog
    * - reset_mid_search, reset_mid_search_slow
      - 240 and 140 kHz, reset at 400 and 900 us
      - outputs at 32, 0, 0 in reset, then a full new search

@@ -584,3 +584,18 @@ carriers at every 10 kHz from 140 to 280 kHz with the corner's own fitted
 DAC table and its slope ratio and delays (row trim_range), and the planted
 swap is aimed at that row.
 
+Logic testbench cases that could not fail
+-----------------------------------------
+
+A reading of the logic testbench with altered copies of the logic found
+four changes that it passed. The two 127 ns spikes fell between rising clk
+edges, so the synchroniser never saw them, and nothing depended on the rule
+of three agreeing periods, so a logic that took any three periods, or two,
+still passed. A logic without the fault after 32 unsettled rises, and one
+with a 32 us watchdog, passed as well. The spikes now straddle a clk edge,
+and three cases were added: irregular pulses before a carrier that starts
+45 us after reset (irregular_start), a 600 kHz carrier that never
+qualifies, and a carrier whose first edge comes 50 us after reset. Each of
+the four altered copies now fails the testbench (logic testbench in
+Icarus, one to four failures each).
+

@@ -191,7 +191,9 @@ pending list of the sign-off configuration.
        clock cycle, each of 2 us or longer.
      - row start_up at every corner, with measurement tests on a glitch,
        a growing swing and a stall; row logic_bench with a glitch burst
-       before the first period and a spike within it
+       before the first period, a spike within it and irregular pulses
+       before a late carrier, each failing a logic that qualifies on fewer
+       than three agreeing periods
    * - R20
      - The carrier moved by about 14% per volt of supply at tt and 27 C,
        because M4's drain is tri_gate, a V_SG below vdd, and drain-induced

@@ -281,7 +281,26 @@ temperature pairs, but every trimmed frequency stayed inside 196 to
      - 201.31 kHz
 
 Often the search simply lands on a code with the same current (48 with the
-swap is 40 without it). The fault is therefore not caught by
-trimmed_frequency at the judged corners, and it stands in the pending
-list. The bias DAC testbench does see it, with dac_monotonic and dac_dnl
-missed at typical.
+swap is 40 without it). The swap misleads the search only when the five
+lower bits of the needed code lie between 16 and 23, and the carriers at
+the judged corners and temperatures need codes 24 to 48, so
+trimmed_frequency cannot see it.
+
+Trim over the untrimmed range
+-----------------------------
+
+At each corner's own temperature the testbench also trims model carriers at
+every 10 kHz from 140 to 280 kHz. Each has the corner's fitted DAC table,
+thresholds, delays and slope ratio, with both slopes scaled so that the
+carrier runs at its untrimmed frequency at code 32. It prints the largest
+error of the trimmed frequency in % of 200 kHz (range_error_pct, row
+trim_range, at most 2%) and the number of those carriers that end with
+fault (range_faults, row trim_range_faults, none allowed). The fault flags
+of the searches at the corner and at 0 C and 70 C are summed in faults
+(row trim_faults, none allowed).
+
+With the clean DAC the range errors are 0.72% at typical, 1.00% at
+slow_cold and 0.93% at fast_hot, with no fault; with the swap applied to a
+copy they are 11.6 to 12.3% at every corner (``signoff sim
+signoff/luntri.toml model`` at the three corners, model fitted on the
+extracted core). fault_dac_bit_swap is therefore aimed at trim_range.

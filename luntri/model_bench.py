@@ -631,6 +631,7 @@ def figures(corner, results):
         "trimmed_khz": farthest_from_target([result.model_khz for result in results]),
         "done_us": max(result.done_us for result in results),
         "agreement_pct": max(result.agreement_pct for result in results),
+        "faults": sum(result.fault for result in results),
     }
     for result in results:
         if result.code_errors:

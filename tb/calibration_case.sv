@@ -110,16 +110,26 @@ module calibration_case #(
 
   // glitches on the way to the logic
   initial begin
+    // Each spike straddles a rising clk edge, so the synchroniser sees it.
     if (GLITCH == 1) begin
       // A short spike, then a fast burst, both before the first carrier edge
-      #2000 glitch = 1'b1;
+      #2200 glitch = 1'b1;
       #127 glitch = 1'b0;
-      #1873;
+      #1673;
       repeat (8) #850 glitch = ~glitch;
     end else if (GLITCH == 2) begin
       // A spike in the first high half of the carrier
-      #(T_START * 1000.0 + 1000.0) glitch = 1'b1;
+      #(T_START * 1000.0 + 1200.0) glitch = 1'b1;
       #127 glitch = 1'b0;
+    end else if (GLITCH == 3) begin
+      // Irregular pulses before the carrier: periods of 3.0, 3.2, 9.0 and
+      // 4.0 us, where only the first two agree, then about 24 us to the carrier
+      real pulses_us [5];
+      pulses_us = '{2.0, 5.0, 8.2, 17.2, 21.2};
+      foreach (pulses_us[index]) begin
+        #(pulses_us[index] * 1000.0 - $realtime) glitch = 1'b1;
+        #1200 glitch = 1'b0;
+      end
     end
   end
 

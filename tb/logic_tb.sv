@@ -3,7 +3,7 @@
 // Self-checking testbench of trim_calibration around carrier_model
 module logic_tb;
 
-  localparam int CASES = 18;
+  localparam int CASES = 21;
   localparam real TIMEOUT_NS = 12.0e6;
 
   logic clk = 1'b0;
@@ -57,6 +57,16 @@ module logic_tb;
       case_glitch_burst (.clk(clk), .failures(failures[11]), .finished(finished[11]));
   calibration_case #(.NAME("glitch_first_period"), .UNTRIMMED_KHZ(160.0), .GLITCH(2))
       case_glitch_first (.clk(clk), .failures(failures[12]), .finished(finished[12]));
+
+  calibration_case #(.NAME("irregular_start"), .UNTRIMMED_KHZ(215.0), .GLITCH(3), .T_START(45.0))
+      case_irregular (.clk(clk), .failures(failures[18]), .finished(finished[18]));
+
+  // a carrier that never settles, and one that starts late
+  calibration_case #(.NAME("600k_unsettled"), .UNTRIMMED_KHZ(600.0), .EXPECT_FAULT(1),
+                     .EXPECT_CODE(32), .DONE_LIMIT_US(100.0))
+      case_600 (.clk(clk), .failures(failures[19]), .finished(finished[19]));
+  calibration_case #(.NAME("late_start"), .UNTRIMMED_KHZ(180.0), .T_START(50.0))
+      case_late (.clk(clk), .failures(failures[20]), .finished(finished[20]));
 
   // reset in the middle of a search
   calibration_case #(.NAME("reset_mid_search"), .UNTRIMMED_KHZ(240.0), .RESET_AT_US(400.0))
