@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := tests/cases/crossings.toml
 CROSSING_CORNERS := ss_1v4_70c,ff_1v4_70c,ff_1v95_0c,ss_passives_low,ff_passives_high
 
-.PHONY: carrier logic model test pytest signoff sim mismatch300 crossings layout layout-plot flow flow-plot clean
+.PHONY: carrier logic model test pytest signoff sim mismatch300 crossings layout layout-plot flow flow-plot plots clean
 
 carrier:
 	signoff sim $(CONFIG) carrier --corner $(CORNER) --samples 0
@@ -63,6 +63,10 @@ layout:
 	        </dev/null >build/layout/$$cell.log 2>&1 || { tail -3 build/layout/$$cell.log; exit 1; }; \
 	done
 	@grep -h "um2" build/layout/luntri_core.log
+
+# datasheet curves from the run folders of the last signoff run
+plots:
+	python3 -m luntri.plots build/signoff/luntri/spec --out doc
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds="build/layout/luntri_core.gds"

@@ -105,3 +105,396 @@ Operating conditions
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.4 V, 0 C, res
 and cap high) and fast_hot (ff, 1.95 V, 70 C, res and cap low), and each is
 also run at 0 C and 70 C where a row asks for the temperature range.
+
+Electrical characteristics
+--------------------------
+
+The figures come from one ``signoff run signoff/luntri.toml`` at commit
+8706e95, at mid code (32) unless the row says otherwise. Later commits
+changed logic testbench cases, a figure of the model testbench and
+documents, not the circuits. Min and max are taken over the three corners,
+and over 0 C and 70 C where the conditions say so; typ is the typical
+corner. The source column says what was simulated: the extracted core is
+luntri_core from its Magic layout (capacitance only) with bias_dac and
+output_mirror as schematics, the schematic rows simulate one block alone,
+and the model rows run carrier_model.sv with parameters fitted to the
+extracted core at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Frequency
+     - 1.8 V, 27 C
+     -
+     - 193.9 kHz
+     -
+     - 190 to 210 kHz
+     - carrier, extracted core
+   * - Frequency, untrimmed
+     - every corner, 0 C and 70 C
+     - 164.3 kHz
+     - 193.9 kHz
+     - 223.2 kHz
+     - 140 to 280 kHz
+     - carrier, extracted core
+   * - Peak to peak of iout
+     - every corner, 0 C and 70 C
+     - 8.73 uA
+     - 8.85 uA
+     - 8.90 uA
+     - 6.8 to 9.2 uA
+     - carrier, extracted core
+   * - Duty cycle
+     - every corner, 0 C and 70 C
+     - 48.81%
+     - 49.19%
+     - 49.97%
+     - 48.5 to 51.5%
+     - carrier, extracted core
+   * - Deviation from a straight line, central 80% of each ramp
+     - typical
+     -
+     - 2.15%
+     -
+     - at most 4% of peak to peak
+     - carrier, extracted core
+   * - Supply current
+     - 1.8 V, 27 C
+     -
+     - 46.0 uA
+     -
+     - at most 60 uA
+     - carrier, extracted core
+   * - Frequency sigma over mean
+     - slow_cold, 30 seeds
+     -
+     - 2.46%
+     -
+     - at most 5%
+     - carrier, extracted core
+   * - Samples that oscillate
+     - slow_cold, 30 seeds
+     -
+     - 30 of 30
+     -
+     - all
+     - carrier, extracted core
+   * - Start-up after a 10 us supply ramp
+     - every corner
+     - 1.30 us
+     - 2.38 us
+     - 8.07 us
+     - at most 20 us
+     - startup, extracted core
+   * - Phase margin, follower loops
+     - I_tri at 2 and 10 uA, every corner
+     - 68.0 deg
+     - 75.4 deg
+     -
+     - at least 45 deg
+     - stability, schematic
+   * - Phase margin, Schmitt transimpedance stage
+     - held 1% short of each trip, every corner
+     - 13.4 deg
+     - 18.8 deg
+     - 45.4 deg
+     - at least 45 deg, **missed**
+     - stability, schematic
+   * - Trimmed frequency
+     - every corner at its own temperature, 0 C and 70 C
+     - 198.22 kHz
+     - 199.19 kHz
+     - 200.75 kHz
+     - 196 to 204 kHz
+     - model
+   * - Time from reset release to done
+     - as above
+     - 953 us
+     - 972 us
+     - 1085 us
+     - at most 1500 us
+     - model
+   * - Transistor frequency at the chosen code against the model
+     - as above
+     - 0.003%
+     - 0.07%
+     - 0.57%
+     - at most 3%
+     - model and extracted core
+   * - Frequency at 1.2 V (stretch)
+     - typical
+     -
+     - 133.2 kHz
+     -
+     - 140 to 280 kHz, **missed**
+     - carrier, extracted core
+   * - Output current noise, 1 kHz
+     - I_tri held at 6 uA, every corner
+     - 40.5 pA/√Hz
+     - 44.1 pA/√Hz
+     - 46.8 pA/√Hz
+     - estimate
+     - noise, schematic
+   * - Output current noise, 20 Hz to 20 kHz
+     - as above
+     - 3.42 nA rms
+     - 3.71 nA rms
+     - 3.92 nA rms
+     - estimate
+     - noise, schematic
+
+The noise lines are an estimate from an ngspice .noise analysis (``signoff
+sim signoff/luntri.toml noise`` at the three corners) with V_TRI held by a
+source at the level that gives 6 uA, because ngspice has no periodic noise
+analysis and its devices are silent in transient. They hold the noise of
+the reference fixture, the bias DAC, the loop and the output mirror at one
+point of the ramp, not the jitter of the carrier's turns. The typical trim
+figures are those of typical at 27 C, and the time to done and the
+agreement rows take the worst of the three temperatures of each corner.
+
+Trim at every corner and temperature
+------------------------------------
+
+The model testbench fits the model to the extracted core at each corner and
+temperature, runs the trim search in Icarus against it, and simulates the
+transistors at the chosen code (same run as above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Untrimmed
+     - Code
+     - Trimmed, model
+     - Transistors at the code
+     - Agreement
+     - Done
+   * - typical
+     - 27 C
+     - 193.96 kHz
+     - 34
+     - 199.19 kHz
+     - 199.33 kHz
+     - 0.07%
+     - 972 us
+   * - typical
+     - 0 C
+     - 202.07 kHz
+     - 31
+     - 199.42 kHz
+     - 199.43 kHz
+     - 0.01%
+     - 1085 us
+   * - typical
+     - 70 C
+     - 180.94 kHz
+     - 40
+     - 200.75 kHz
+     - 200.29 kHz
+     - 0.23%
+     - 1001 us
+   * - slow_cold
+     - 0 C
+     - 180.40 kHz
+     - 40
+     - 199.70 kHz
+     - 200.07 kHz
+     - 0.19%
+     - 1005 us
+   * - slow_cold
+     - 70 C
+     - 164.24 kHz
+     - 48
+     - 199.72 kHz
+     - 198.60 kHz
+     - 0.57%
+     - 1034 us
+   * - fast_hot
+     - 70 C
+     - 199.42 kHz
+     - 32
+     - 199.41 kHz
+     - 199.42 kHz
+     - 0.00%
+     - 953 us
+   * - fast_hot
+     - 0 C
+     - 223.00 kHz
+     - 24
+     - 198.22 kHz
+     - 198.90 kHz
+     - 0.34%
+     - 1006 us
+
+No search ended with fault. Model carriers spread from 140 to 280 kHz on
+each corner's own fitted DAC trim to within 0.72% (typical), 1.00%
+(slow_cold) and 0.93% (fast_hot) of 200 kHz, none with fault (row
+trim_range). At typical the model is within 0.44% of the transistors at
+codes 16, 32 and 48.
+
+Block figures
+-------------
+
+These rows are the project's own, from the same run. The carrier rows
+simulate the extracted core, the others one block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Reversal of iout within a turn
+     - every corner
+     - 0.75%
+     - 1.14%
+     - 1.14%
+     - at most 1% of peak to peak, **missed**
+     - carrier, extracted core
+   * - Duty cycle over mismatch
+     - slow_cold, 30 seeds
+     - 49.06%
+     -
+     - 50.73%
+     - 48.5 to 51.5%
+     - carrier, extracted core
+   * - Peak to peak over mismatch
+     - slow_cold, 30 seeds
+     - 8.63 uA
+     -
+     - 9.38 uA
+     - 6.8 to 9.2 uA, **missed** by 2 of 30
+     - carrier, extracted core
+   * - Frequency change from 1.4 to 1.95 V
+     - typical process, 27 C
+     -
+     - 1.29%
+     -
+     - at most 3%
+     - supply, extracted core
+   * - Duty cycle at 1.4, 1.8 and 1.95 V
+     - typical process, 27 C
+     - 49.19%
+     -
+     - 49.41%
+     - 48.5 to 51.5%
+     - supply, extracted core
+   * - Headroom above V_DSsat, I_tri at 13 uA
+     - every corner
+     - 76.7 mV
+     - 81.2 mV
+     - 89.0 mV
+     - at least 50 mV
+     - headroom, schematic
+   * - Schmitt decision delay, 2 and 5 uA/us
+     - every corner
+     - 11.5 ns
+     - 44.2 ns
+     - 49.9 ns
+     - at most 50 ns
+     - schmitt, schematic
+   * - Schmitt upper threshold
+     - every corner
+     - 10.06 uA
+     - 10.15 uA
+     - 10.18 uA
+     - 9.7 to 10.3 uA
+     - schmitt, schematic
+   * - Schmitt lower threshold
+     - every corner
+     - 1.982 uA
+     - 2.010 uA
+     - 2.032 uA
+     - 1.94 to 2.06 uA
+     - schmitt, schematic
+   * - Tuning DAC DNL, codes 0 to 63
+     - every corner
+     - 0.008 LSB
+     - 0.016 LSB
+     - 0.037 LSB
+     - at most 0.5 LSB
+     - dac, schematic
+   * - DAC DNL at the mid-code carry, 3 sigma about the mean
+     - typical, 30 seeds
+     - -0.36 LSB
+     -
+     - 0.35 LSB
+     - -0.5 to 0.5 LSB
+     - dac, schematic
+   * - Output mirror gain error, 2 to 10 uA
+     - every corner
+     - 0.10%
+     - 0.82%
+     - 1.47%
+     - at most 2%
+     - mirror, schematic
+
+Curves
+------
+
+The curves are drawn by ``python3 -m luntri.plots`` (``make plots``) from
+the run folders of the signoff run above.
+
+.. figure:: carrier_corners.png
+
+   iout over two settled periods at the three corners (carrier testbench,
+   extracted core).
+
+.. figure:: frequency_code.png
+
+   Frequency against trim code: the fitted model at each corner's own
+   temperature, with the transistor carrier (circles) at code 32, at the
+   chosen code and, at typical, at codes 16 and 48 (model testbench).
+
+.. figure:: frequency_temperature.png
+
+   Untrimmed frequency at mid code against temperature (carrier testbench,
+   extracted core).
+
+.. figure:: trim_search.png
+
+   Trim code during the search at typical and 27 C, from reset release to
+   done (model testbench, Icarus).
+
+Layout
+------
+
+The core (loop, switch, Schmitt trigger and the 9 pF capacitor) measures
+149.7 by 130.7 um, 19,567 um² (luntri_core.area_um2 in ``signoff run
+signoff/luntri_core.toml``), and passes DRC, LVS and extraction there, with
+its carrier at 180.6 to 199.6 kHz over the three corners. doc/layout.rst
+describes its floorplan and matching. The trim logic, placed and routed on
+sky130hd by the stock OpenROAD flow, is 131.8 by 131.8 um with 917 cells,
+routed with no violation, with a worst setup slack of 8.59 ns and a worst
+hold slack of 0.114 ns at its slow and fast corners with a 5% derate (flow
+bench of the same run).
+
+.. figure:: luntri_core.png
+
+   The drawn core (layout/plot.py).
+
+Known limitations
+-----------------
+
+Four figures miss their rows and are listed with their attempts in
+signoff/pending and doc/design_notes.rst. The Schmitt trigger's
+transimpedance stage has 13.4 to 27.4 degrees of phase margin close to its
+trips, because the second pole of its loop falls with the clamp current
+there. A 1 nA pulse near the lower trip at typical rings and trips the
+stage, which in the carrier shows only as an earlier decision. The extracted
+core moves iout by 0.1 to 0.2 uA against its direction at each decision
+(turn reversal up to 1.14%). Two of 30 mismatch samples at slow_cold reach
+9.38 uA of peak to peak. At 1.2 V (stretch) the carrier runs at 133.2 kHz,
+because M9 alone needs about 1.1 V of V_SG at slow corners.

@@ -137,7 +137,8 @@ def trim_search(spec, out):
     done = figures_of(path).get("done_us")
     if not steps or done is None:
         raise PlotError(f"{path} holds no search trace")
-    times = [0.0] + [time for time, _ in steps] + [done]
+    # the held code runs on past done
+    times = [0.0] + [time for time, _ in steps] + [1.08 * done]
     codes = [32] + [code for _, code in steps] + [steps[-1][1]]
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.step(times, codes, where="post", color=COLOURS["typical"])
