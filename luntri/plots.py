@@ -37,7 +37,12 @@ def figures_of(path):
     return figures
 
 
-def save(figure, path):
+def save(figure, axis, xlabel, ylabel, path, legend="upper right"):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+    if legend:
+        axis.legend(loc=legend, fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -61,11 +66,7 @@ def carrier_corners(spec, out):
         window = (time >= start) & (time <= end)
         axis.plot(1e6 * (time[window] - start), 1e6 * current[window],
                   color=COLOURS[corner], label=corner)
-    axis.set_xlabel("time from a trough (us)")
-    axis.set_ylabel("iout (uA)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right", fontsize=8)
-    save(figure, out / "carrier_corners.png")
+    save(figure, axis, "time from a trough (us)", "iout (uA)", out / "carrier_corners.png")
 
 
 # untrimmed frequency over temperature
@@ -83,12 +84,9 @@ def frequency_temperature(spec, out):
         freqs = [points[temp] for temp in temps]
         axis.plot(temps, freqs, "o-", color=COLOURS[corner], label=corner)
     axis.axhspan(140, 280, color="0.9", zorder=0)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("untrimmed frequency (kHz)")
     axis.set_ylim(120, 300)
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right", fontsize=8)
-    save(figure, out / "frequency_temperature.png")
+    save(figure, axis, "temperature (C)", "untrimmed frequency (kHz)",
+         out / "frequency_temperature.png")
 
 
 # frequency against trim code, model with transistor points
@@ -120,11 +118,8 @@ def frequency_code(spec, out):
         if checks:
             axis.plot(*zip(*checks), "o", color=COLOURS[corner], markerfacecolor="none")
     axis.axhline(200, color="0.5", linewidth=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("frequency (kHz)")
-    axis.grid(True, alpha=0.3)
     axis.legend(loc="upper left", fontsize=8, title="circles: transistors", title_fontsize=8)
-    save(figure, out / "frequency_code.png")
+    save(figure, axis, "trim code", "frequency (kHz)", out / "frequency_code.png", legend=None)
 
 
 # trim search on the model at typical
@@ -144,11 +139,9 @@ def trim_search(spec, out):
     axis.step(times, codes, where="post", color=COLOURS["typical"])
     axis.axvline(done, color="0.5", linewidth=0.8, linestyle="--")
     axis.annotate("done", (done, codes[-1]), textcoords="offset points", xytext=(4, 6), fontsize=8)
-    axis.set_xlabel("time from reset release (us)")
-    axis.set_ylabel("trim code")
     axis.set_ylim(0, 63)
-    axis.grid(True, alpha=0.3)
-    save(figure, out / "trim_search.png")
+    save(figure, axis, "time from reset release (us)", "trim code", out / "trim_search.png",
+         legend=None)
 
 
 def main(argv=None):
@@ -158,6 +151,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     arguments = parser.parse_args(argv)
     spec, out = Path(arguments.spec), Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
 
     try:
         carrier_corners(spec, out)
