@@ -446,6 +446,59 @@ a feedback pair twice as wide, and a gain stage run at 1 uA in place of
 second pole does not collapse at the trip, such as a clamped comparison
 node with a separate gain stage, is the remaining way and is not drawn.
 
+Schmitt stage margin, biased followers and a wider pair
+-------------------------------------------------------
+
+A fourth round on the schematic tried to keep the x pole from collapsing
+at the trip. None of it went in. All margins below come from the Schmitt
+half of the stability testbench copied into scratch decks (trigger held 1%
+of its trip current short of each trip), and a direct break at XA1's gate
+agreed with it within 0.1 degree on the present trigger. Thresholds and
+delays come from the Schmitt testbench. Figures are given as dir high /
+dir low.
+
+We first biased the clamps XFN and XFP in class AB. Their gates hung on a
+diode stack around y (an nfet diode XSN from yn down to y and a pfet diode
+XSP from y down to yp, fed by 1 uA from pb and 1 uA into an ibias unit),
+with each clamp a tenth or a quarter of its diode, so both clamps carried
+0.07 to 0.3 uA at balance. The delays fell to 15 to 36 ns at every corner
+and the trigger drew 1.1 uA more. With the clamps at a tenth of their
+diodes the margin was 50.7 / 46.2 degrees at typical but only 38.6 degrees
+dir high at fast_hot. With a quarter it was 51.4 degrees dir high at
+typical and 47.7 degrees at fast_hot, while the dir-low trip moved out of
+the testbench's sweep, so that state was not measured. A 1 nA pulse into
+x near each trip died away at every corner with the tenth. Two faults kept
+it out:
+
+* The standing currents of the two clamps did not match, and the
+  difference lands on the thresholds. XFN at L = 0.15 um sees 1.1 to 1.3 V
+  of V_DS against 0.58 V across its diode, so drain-induced barrier
+  lowering nearly doubles its current, and the ibias unit under XSP sat at
+  54 mV of V_DS, in triode. The lower threshold read 1.958 uA at typical
+  and 1.860 uA at fast_hot with the tenth, and 1.722 uA at fast_hot with
+  the quarter. The nfet clamp and its diode at L = 0.5 um in two fingers
+  gave 1.907 uA at fast_hot and a margin of 42.7 / 40.2 degrees there.
+  Tying the pfet bulks to their sources as well gave 1.962 uA at fast_hot
+  but 1.922 uA at slow_cold, and 39 to 41 degrees at typical and
+  fast_hot.
+* At slow_cold the stack does not fit under 1.4 V. It needs an nfet V_GS
+  above x and a pfet V_SG below it plus two saturation voltages, about
+  1.5 V at ss and 0 C, so the 1 uA feeds drop into triode and the loop gain
+  falls to within 7 dB of unity. The margin there (73 to 114 degrees) only
+  says that the stage has lost its gain.
+
+A feedback pair made four to sixteen times wider (XFBN and XFBP in
+fingers) keeps the exact zero at y = x but did not hold over the corners.
+Sixteen times wider gave 44.1 / 47.1 degrees at typical and 45.9 / 45.6
+degrees at slow_cold, but 28.4 / 30.8 degrees at fast_hot, because the
+pair's current limit there stays near 7 nA. XFBN's gate drive is the V_SG
+of the pfet XGF, which falls against the nfet threshold at fast_hot.
+
+A stage that keeps its second pole at the trip therefore needs either a
+clamp bias whose standing currents cancel by construction and that fits
+1.4 V at slow_cold, or an x level well below its present 0.66 to 0.74 V so
+that an nfet clamp can be biased above it.
+
 Peak to peak over mismatch, second and third attempts
 -----------------------------------------------------
 
