@@ -399,6 +399,31 @@ by 0.2 to 0.3 mV at each decision, which alone is worth about 1% of I_tri,
 and G1 couples 24 fF to V_TRI in the extraction. That path is not traced
 yet.
 
+Turns on the extracted core, the path found
+-------------------------------------------
+
+The step in iout at each decision came from the trigger's channel, where
+the m4 trunk of dirb ran beside that of kg, the cascode gate of the copy
+XMK, with 4.7 fF between them. kg is a 1 uA diode, so dirb's full swing
+kicked it at every decision, the copy's drain xc followed, and xc couples
+5.8 fF into tri_gate, which every copy of I_tri follows. We found it by
+deleting groups of coupling capacitors from the extracted netlist of the
+typical carrier run and running the same deck again (scratch runs with
+signoff's ngspice settings). With every coupling removed the turn reversal
+was 0%, without those of dir and dirb 0.10%, without the two between dirb
+or dir and kg 0.20%, and without any other group of dir and dirb couplings
+still 1.0 to 1.2%. The trunks of xr and kg now swap places, so kg lies
+between the quiet bias trunks xr and rgp, and y moves to a spare track at
+the top of the channel. The turn reversal is 0.20 to 0.41% at the three
+corners and the duty cycle rose by 0.2 to 0.4% (carrier testbench,
+extracted core), with DRC and LVS clean.
+
+The same method on the slow_cold run shows where the extra peak to peak of
+the extracted core comes from: 8.91 uA as extracted, 8.61 uA without any
+extracted capacitance, 8.78 uA without the capacitance of y, and 8.78 uA
+without that of x. The decision is slowed by the load on y and x, about
+0.1 uA each, and the move of y to its own track took back only 0.01 uA.
+
 A second trigger, not adopted
 -----------------------------
 

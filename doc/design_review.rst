@@ -116,8 +116,9 @@ pending list of the sign-off configuration.
      - row turn_reversal (at most 1% at every corner) from the carrier
        testbench, with measurement tests on triangles with a planted notch
        at the trough and at the peak. It holds on the schematic (0.07% at
-       most over 300 seeds) and misses on the extracted core (0.75 to
-       1.14%), which is listed in signoff/pending
+       most over 300 seeds) and on the extracted core (0.20 to 0.41%) once
+       the trunk of the copy's cascode gate kg was moved away from dirb in
+       the trigger's layout
    * - R9, R18
      - Duty cycle judged only at the nominal corners: 6 of the 30 mismatch
        samples at slow_cold exceeded 51.5%, and at ss, 1.4 V, 70 C the

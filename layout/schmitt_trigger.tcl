@@ -355,6 +355,10 @@ proc schmitt_trigger {} {
     }
 
     # trunks in the channel, lowest first
+    # kg sits between the quiet bias trunks xr and rgp. Next to dirb it took
+    # 4.7 fF of dirb's swing at every decision, which kicked the copy's
+    # cascode and stepped every copy of I_tri. y takes the top track, a
+    # track away from m, to keep its load off the decision.
     set copy_gate [expr {$copy_x + 0.925}]
     set copy_drain [expr {$copy_x + 2.5}]
     set copy_source [expr {$copy_x + 2.3}]
@@ -369,14 +373,14 @@ proc schmitt_trigger {} {
     link $parts dir 10.2 {{pmos XICP drain} {nmos XS8 gate} {nmos XICN drain}} 0
     link $parts dirb 11.0 {{pmos XIBP drain} {pmos XICP gate} {nmos XKD gate} {nmos XD8 gate}
         {nmos XIBN drain} {nmos XICN gate}} 0
-    link $parts kg 11.7 [list {nmos XKS drain} [list copy kg $copy_gate]]
-    link $parts rgp 12.4 [list {nmos XGS drain} [list schmitt_gp rgp $well_middle] \
-        [list schmitt_fbp rgp $well_middle]]
-    link $parts xr 13.1 [list {nmos XA3 drain} [list pmos xr [expr {($left + $right) / 2}]] \
+    link $parts xr 11.7 [list {nmos XA3 drain} [list pmos xr [expr {($left + $right) / 2}]] \
         [list schmitt_gp xr $well_right]]
-    link $parts y 13.8 [list {pmos XL1A drain} {pmos XL1B drain} {pmos XFP gate} {nmos XA1 drain} \
+    link $parts kg 12.4 [list {nmos XKS drain} [list copy kg $copy_gate]]
+    link $parts rgp 13.1 [list {nmos XGS drain} [list schmitt_gp rgp $well_middle] \
+        [list schmitt_fbp rgp $well_middle]]
+    link $parts m 13.8 [list {nmos XFBN source} [list schmitt_fbp m $well_right]]
+    link $parts y 15.2 [list {pmos XL1A drain} {pmos XL1B drain} {pmos XFP gate} {nmos XA1 drain} \
         {nmos XA2 gate} {nmos XFN gate} [list schmitt_fbp y $well_left]]
-    link $parts m 14.5 [list {nmos XFBN source} [list schmitt_fbp m $well_right]]
 
     # xc: the copy's source out to the left edge under the pMOS row
     set y [reach $parts copy xc $copy_source]
