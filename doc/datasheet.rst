@@ -110,9 +110,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one ``signoff run signoff/luntri.toml`` at commit
-8706e95, at mid code (32) unless the row says otherwise. Later commits
-changed logic testbench cases, a figure of the model testbench and
-documents, not the circuits. Min and max are taken over the three corners,
+d157e47, at mid code (32) unless the row says otherwise. Min and max are taken over the three corners,
 and over 0 C and 70 C where the conditions say so; typ is the typical
 corner. The source column says what was simulated: the extracted core is
 luntri_core from its Magic layout (capacitance only) with bias_dac and
@@ -133,29 +131,29 @@ extracted core at the same corner.
    * - Frequency
      - 1.8 V, 27 C
      -
-     - 193.9 kHz
+     - 194.3 kHz
      -
      - 190 to 210 kHz
      - carrier, extracted core
    * - Frequency, untrimmed
      - every corner, 0 C and 70 C
-     - 164.3 kHz
-     - 193.9 kHz
-     - 223.2 kHz
+     - 164.2 kHz
+     - 194.3 kHz
+     - 222.9 kHz
      - 140 to 280 kHz
      - carrier, extracted core
    * - Peak to peak of iout
      - every corner, 0 C and 70 C
      - 8.73 uA
-     - 8.85 uA
-     - 8.90 uA
+     - 8.83 uA
+     - 8.89 uA
      - 6.8 to 9.2 uA
      - carrier, extracted core
    * - Duty cycle
      - every corner, 0 C and 70 C
-     - 48.81%
-     - 49.19%
-     - 49.97%
+     - 48.62%
+     - 49.44%
+     - 50.42%
      - 48.5 to 51.5%
      - carrier, extracted core
    * - Deviation from a straight line, central 80% of each ramp
@@ -175,7 +173,7 @@ extracted core at the same corner.
    * - Frequency sigma over mean
      - slow_cold, 30 seeds
      -
-     - 2.46%
+     - 2.45%
      -
      - at most 5%
      - carrier, extracted core
@@ -188,9 +186,9 @@ extracted core at the same corner.
      - carrier, extracted core
    * - Start-up after a 10 us supply ramp
      - every corner
-     - 1.30 us
+     - 1.31 us
      - 2.38 us
-     - 8.07 us
+     - 8.08 us
      - at most 20 us
      - startup, extracted core
    * - Phase margin, follower loops
@@ -209,23 +207,23 @@ extracted core at the same corner.
      - stability, schematic
    * - Trimmed frequency
      - every corner at its own temperature, 0 C and 70 C
-     - 198.22 kHz
-     - 199.19 kHz
-     - 200.75 kHz
+     - 198.34 kHz
+     - 199.72 kHz
+     - 201.07 kHz
      - 196 to 204 kHz
      - model
    * - Time from reset release to done
      - as above
-     - 953 us
-     - 972 us
-     - 1085 us
+     - 952 us
+     - 969 us
+     - 1084 us
      - at most 1500 us
      - model
    * - Transistor frequency at the chosen code against the model
      - as above
-     - 0.003%
-     - 0.07%
-     - 0.57%
+     - 0.02%
+     - 0.17%
+     - 0.24%
      - at most 3%
      - model and extracted core
    * - Frequency at 1.2 V (stretch)
@@ -279,65 +277,65 @@ transistors at the chosen code (same run as above).
      - Done
    * - typical
      - 27 C
-     - 193.96 kHz
+     - 194.41 kHz
      - 34
-     - 199.19 kHz
-     - 199.33 kHz
-     - 0.07%
-     - 972 us
-   * - typical
-     - 0 C
-     - 202.07 kHz
-     - 31
-     - 199.42 kHz
-     - 199.43 kHz
-     - 0.01%
-     - 1085 us
-   * - typical
-     - 70 C
-     - 180.94 kHz
-     - 40
-     - 200.75 kHz
-     - 200.29 kHz
-     - 0.23%
-     - 1001 us
-   * - slow_cold
-     - 0 C
-     - 180.40 kHz
-     - 40
-     - 199.70 kHz
-     - 200.07 kHz
-     - 0.19%
-     - 1005 us
-   * - slow_cold
-     - 70 C
-     - 164.24 kHz
-     - 48
      - 199.72 kHz
-     - 198.60 kHz
-     - 0.57%
-     - 1034 us
+     - 199.39 kHz
+     - 0.17%
+     - 969 us
+   * - typical
+     - 0 C
+     - 202.24 kHz
+     - 31
+     - 199.61 kHz
+     - 199.34 kHz
+     - 0.14%
+     - 1084 us
+   * - typical
+     - 70 C
+     - 181.26 kHz
+     - 40
+     - 201.07 kHz
+     - 200.59 kHz
+     - 0.24%
+     - 1000 us
+   * - slow_cold
+     - 0 C
+     - 180.62 kHz
+     - 40
+     - 199.95 kHz
+     - 200.12 kHz
+     - 0.08%
+     - 1004 us
+   * - slow_cold
+     - 70 C
+     - 164.15 kHz
+     - 48
+     - 199.54 kHz
+     - 199.27 kHz
+     - 0.14%
+     - 1035 us
    * - fast_hot
      - 70 C
-     - 199.42 kHz
+     - 199.74 kHz
      - 32
-     - 199.41 kHz
-     - 199.42 kHz
-     - 0.00%
-     - 953 us
+     - 199.69 kHz
+     - 199.74 kHz
+     - 0.02%
+     - 952 us
    * - fast_hot
      - 0 C
-     - 223.00 kHz
+     - 222.95 kHz
      - 24
-     - 198.22 kHz
-     - 198.90 kHz
-     - 0.34%
+     - 198.34 kHz
+     - 198.54 kHz
+     - 0.10%
      - 1006 us
 
 No search ended with fault. Model carriers spread from 140 to 280 kHz on
-each corner's own fitted DAC trim to within 0.72% (typical), 1.00%
-(slow_cold) and 0.93% (fast_hot) of 200 kHz, none with fault (row
-trim_range). At typical the model is within 0.44% of the transistors at
+each corner's own fitted DAC trim to within 1.09% (typical), 0.99%
+(slow_cold) and 0.90% (fast_hot) of 200 kHz, none with fault (row
+trim_range). At typical the model is within 0.24% of the transistors at
 codes 16, 32 and 48.
 
 Block figures
@@ -358,37 +356,37 @@ simulate the extracted core, the others one block on its schematic.
      - Source
    * - Reversal of iout within a turn
      - every corner
-     - 0.75%
-     - 1.14%
-     - 1.14%
-     - at most 1% of peak to peak, **missed**
+     - 0.20%
+     - 0.41%
+     - 0.41%
+     - at most 1% of peak to peak
      - carrier, extracted core
    * - Duty cycle over mismatch
      - slow_cold, 30 seeds
-     - 49.06%
+     - 49.35%
      -
-     - 50.73%
+     - 51.04%
      - 48.5 to 51.5%
      - carrier, extracted core
    * - Peak to peak over mismatch
      - slow_cold, 30 seeds
-     - 8.63 uA
+     - 8.62 uA
      -
-     - 9.38 uA
+     - 9.37 uA
      - 6.8 to 9.2 uA, **missed** by 2 of 30
      - carrier, extracted core
    * - Frequency change from 1.4 to 1.95 V
      - typical process, 27 C
      -
-     - 1.29%
+     - 1.38%
      -
      - at most 3%
      - supply, extracted core
    * - Duty cycle at 1.4, 1.8 and 1.95 V
      - typical process, 27 C
-     - 49.19%
+     - 49.37%
      -
-     - 49.41%
+     - 49.66%
      - 48.5 to 51.5%
      - supply, extracted core
    * - Headroom above V_DSsat, I_tri at 13 uA
@@ -473,13 +471,14 @@ Layout
 
 The core (loop, switch, Schmitt trigger and the 9 pF capacitor) measures
 149.7 by 130.7 um, 19,567 um² (luntri_core.area_um2 in ``signoff run
-signoff/luntri_core.toml``), and passes DRC, LVS and extraction there, with
-its carrier at 180.6 to 199.6 kHz over the three corners. doc/layout.rst
+signoff/luntri_core.toml`` at commit d157e47), and passes DRC, LVS and
+extraction there, with its carrier at 180.7 to 199.7 kHz over the three
+corners (row core_frequency, extracted core). doc/layout.rst
 describes its floorplan and matching. The trim logic, placed and routed on
 sky130hd by the stock OpenROAD flow, is 131.8 by 131.8 um with 917 cells,
 routed with no violation, with a worst setup slack of 8.59 ns and a worst
 hold slack of 0.114 ns at its slow and fast corners with a 5% derate (flow
-bench of the same run).
+bench of the signoff run of signoff/luntri.toml above).
 
 .. figure:: luntri_core.png
 
@@ -488,13 +487,13 @@ bench of the same run).
 Known limitations
 -----------------
 
-Four figures miss their rows and are listed with their attempts in
+Three figures miss their rows and are listed with their attempts in
 signoff/pending and doc/design_notes.rst. The Schmitt trigger's
 transimpedance stage has 13.4 to 27.4 degrees of phase margin close to its
 trips, because the second pole of its loop falls with the clamp current
 there. A 1 nA pulse near the lower trip at typical rings and trips the
-stage, which in the carrier shows only as an earlier decision. The extracted
-core moves iout by 0.1 to 0.2 uA against its direction at each decision
-(turn reversal up to 1.14%). Two of 30 mismatch samples at slow_cold reach
-9.38 uA of peak to peak. At 1.2 V (stretch) the carrier runs at 133.2 kHz,
+stage, which in the carrier shows only as an earlier decision. Two of 30
+mismatch samples at slow_cold reach 9.37 uA of peak to peak, because the
+extracted load on the trigger's nodes x and y lengthens its decision and
+adds about 0.2 uA to the peak to peak of the extracted core. At 1.2 V (stretch) the carrier runs at 133.2 kHz,
 because M9 alone needs about 1.1 V of V_SG at slow corners.

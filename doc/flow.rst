@@ -107,7 +107,11 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/luntri.toml flow --corner
-typical`` on the logic of commit a849420, which took 3.6 minutes.
+typical`` on the logic of commit a849420, which took 3.6 minutes. The
+range check of the logic changed after that in two constants, and the flow
+bench of ``signoff run signoff/luntri.toml`` at commit d157e47 gives 0
+violations, 8.588 ns of setup slack (slow) and 0.114 ns of hold slack
+(fast).
 
 .. list-table::
    :header-rows: 1

@@ -116,6 +116,16 @@ trimmed_khz that is the one farthest from 200 kHz.
    * - code_error_pct
      - model_codes (typical)
      - largest model error at codes 16, 32 and 48
+   * - faults
+     - trim_faults
+     - searches of the corner that end with fault
+   * - range_error_pct
+     - trim_range
+     - largest error of the model carriers from 140 to 280 kHz, in % of
+       200 kHz
+   * - range_faults
+     - trim_range_faults
+     - model carriers from 140 to 280 kHz that end with fault
    * - NAME_0c, NAME_27c, NAME_70c
      -
      - each temperature's figures, fitted parameters and untrimmed frequency
@@ -127,84 +137,15 @@ figures.
 Results
 -------
 
-Figures from ``signoff sim signoff/luntri.toml model --corner
-typical,slow_cold,fast_hot``. Untrimmed and transistor frequencies are from
-the extracted core with the bias DAC and the output mirror as schematics.
-Trimmed frequencies are from the model in Icarus.
+The trimmed frequency, code, done time and agreement at each corner and
+temperature are tabled in the datasheet (section "Trim at every corner and
+temperature"), from the model bench of ``signoff run signoff/luntri.toml``
+at commit d157e47. In that run the judged figures are 198.34 kHz
+(fast_hot, 0 C), 1083.8 us (typical, 0 C) and 0.24% (typical, 70 C),
+against 196 to 204 kHz, 1500 us and 3%, and no search ends with fault.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Temperature
-     - Untrimmed
-     - Code
-     - Trimmed, model
-     - Transistors at the code
-     - Agreement
-     - Done
-   * - typical
-     - 27 C
-     - 193.96 kHz
-     - 34
-     - 199.19 kHz
-     - 199.33 kHz
-     - 0.07%
-     - 972 us
-   * - typical
-     - 0 C
-     - 202.07 kHz
-     - 31
-     - 199.42 kHz
-     - 199.43 kHz
-     - 0.01%
-     - 1085 us
-   * - typical
-     - 70 C
-     - 180.94 kHz
-     - 40
-     - 200.75 kHz
-     - 200.29 kHz
-     - 0.23%
-     - 1001 us
-   * - slow_cold
-     - 0 C
-     - 180.40 kHz
-     - 40
-     - 199.70 kHz
-     - 200.07 kHz
-     - 0.19%
-     - 1005 us
-   * - slow_cold
-     - 70 C
-     - 164.24 kHz
-     - 48
-     - 199.72 kHz
-     - 198.60 kHz
-     - 0.57%
-     - 1034 us
-   * - fast_hot
-     - 70 C
-     - 199.42 kHz
-     - 32
-     - 199.41 kHz
-     - 199.42 kHz
-     - 0.00%
-     - 953 us
-   * - fast_hot
-     - 0 C
-     - 223.00 kHz
-     - 24
-     - 198.22 kHz
-     - 198.90 kHz
-     - 0.34%
-     - 1006 us
-
-The judged figures are 198.22 kHz (fast_hot), 1084.8 us (typical) and
-0.57% (slow_cold), against 196 to 204 kHz, 1500 us and 3%.
-
-At typical and 27 C the model is within 0.44% of the transistors over the
-trim range:
+At typical and 27 C the model is within 0.24% of the transistors over the
+trim range (same run; transistors on the extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -214,29 +155,30 @@ trim range:
      - Model
      - Error
    * - 16
-     - 150.71 kHz
-     - 150.04 kHz
-     - 0.44%
+     - 150.69 kHz
+     - 150.33 kHz
+     - 0.24%
    * - 32
-     - 193.96 kHz
-     - 193.89 kHz
-     - 0.04%
+     - 194.41 kHz
+     - 194.39 kHz
+     - 0.01%
    * - 48
-     - 235.35 kHz
-     - 235.13 kHz
-     - 0.09%
+     - 235.57 kHz
+     - 235.89 kHz
+     - 0.14%
 
-The fitted slopes at typical and 27 C are 3.570 uA/us up and 3.585 uA/us
+The fitted slopes at typical and 27 C are 3.566 uA/us up and 3.585 uA/us
 down, with I_tun(32) = 1.0006 uA, I_HI = 10.097 uA, I_LO = 2.007 uA,
-T_HI = 148 ns and T_LO = 169 ns. Every fitted value is printed by the
+T_HI = 145 ns and T_LO = 165 ns. Every fitted value is printed by the
 testbench under its own name.
 
 The testbench runs one ngspice at a time. Each temperature takes a carrier
 run of 16 to 32 s, a Schmitt run of 7 to 9 s, a DAC sweep of about 1 s and,
 unless the code stays at 32, a second carrier run of 16 to 21 s. Icarus
-takes well under a second. In the run above, with the three corners side
-by side on three cores, typical took 188 s, slow_cold 108 s and fast_hot
-95 s.
+takes well under a second. With the three corners side by side on three
+cores (``signoff sim signoff/luntri.toml model``, before the trim over the
+untrimmed range was added), typical took 188 s, slow_cold 108 s and
+fast_hot 95 s.
 
 Planted DAC swap
 ----------------
@@ -299,8 +241,9 @@ fault (range_faults, row trim_range_faults, none allowed). The fault flags
 of the searches at the corner and at 0 C and 70 C are summed in faults
 (row trim_faults, none allowed).
 
-With the clean DAC the range errors are 0.72% at typical, 1.00% at
-slow_cold and 0.93% at fast_hot, with no fault; with the swap applied to a
-copy they are 11.6 to 12.3% at every corner (``signoff sim
-signoff/luntri.toml model`` at the three corners, model fitted on the
-extracted core). fault_dac_bit_swap is therefore aimed at trim_range.
+With the clean DAC the range errors are 1.09% at typical, 0.99% at
+slow_cold and 0.90% at fast_hot, with no fault (``signoff run`` at commit
+d157e47). With the swap applied to a copy at commit ef140fe they were 11.6
+to 12.3% at every corner (``signoff sim signoff/luntri.toml model`` at the
+three corners, model fitted on the extracted core), so fault_dac_bit_swap
+is aimed at trim_range.

@@ -27,29 +27,29 @@ The trim calibration logic (SystemVerilog) holds trim at 32 until sq runs steadi
 
 ## Results
 
-The datasheet's main figures, from one `signoff run signoff/luntri.toml` at commit 8706e95 in ngspice and Icarus, at mid code. The carrier, start-up and supply testbenches simulate the extracted core (Magic, capacitance only) with the bias DAC and the output mirror as schematics, so signoff reports them as met on the schematic. The stability testbench simulates schematics. The trim rows run the real-number model fitted to the extracted core. Min and max are over typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.4 V, 0 C) and fast_hot (ff, 1.95 V, 70 C), and over 0 and 70 C where the row says so.
+The datasheet's main figures, from one `signoff run signoff/luntri.toml` at commit d157e47 in ngspice and Icarus, at mid code. The carrier, start-up and supply testbenches simulate the extracted core (Magic, capacitance only) with the bias DAC and the output mirror as schematics, so signoff reports them as met on the schematic. The stability testbench simulates schematics. The trim rows run the real-number model fitted to the extracted core. Min and max are over typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.4 V, 0 C) and fast_hot (ff, 1.95 V, 70 C), and over 0 and 70 C where the row says so.
 
 | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
-| Frequency, 1.8 V, 27 C | 190 to 210 kHz | | 193.9 kHz | | extracted core |
-| Frequency untrimmed, 0 and 70 C | 140 to 280 kHz | 164.3 kHz | 193.9 kHz | 223.2 kHz | extracted core |
-| Peak to peak of iout | 6.8 to 9.2 uA | 8.73 uA | 8.85 uA | 8.90 uA | extracted core |
-| Duty cycle | 48.5 to 51.5% | 48.81% | 49.19% | 49.97% | extracted core |
+| Frequency, 1.8 V, 27 C | 190 to 210 kHz | | 194.3 kHz | | extracted core |
+| Frequency untrimmed, 0 and 70 C | 140 to 280 kHz | 164.2 kHz | 194.3 kHz | 222.9 kHz | extracted core |
+| Peak to peak of iout | 6.8 to 9.2 uA | 8.73 uA | 8.83 uA | 8.89 uA | extracted core |
+| Duty cycle | 48.5 to 51.5% | 48.62% | 49.44% | 50.42% | extracted core |
 | Deviation from a straight line | at most 4% | | 2.15% | | extracted core |
 | Supply current, 1.8 V, 27 C | at most 60 uA | | 46.0 uA | | extracted core |
-| Frequency sigma over mean, 30 seeds | at most 5% | | 2.46% (slow_cold) | | extracted core |
+| Frequency sigma over mean, 30 seeds | at most 5% | | 2.45% (slow_cold) | | extracted core |
 | Mismatch samples that oscillate | all | | 30 of 30 (slow_cold) | | extracted core |
-| Start-up after a 10 us ramp | at most 20 us | 1.30 us | 2.38 us | 8.07 us | extracted core |
+| Start-up after a 10 us ramp | at most 20 us | 1.31 us | 2.38 us | 8.08 us | extracted core |
 | Phase margin, follower loops | at least 45 deg | 68.0 deg | 75.4 deg | | schematic |
 | Phase margin, Schmitt stage | at least 45 deg | 13.4 deg, missed | 18.8 deg | 45.4 deg | schematic |
-| Trimmed frequency | 196 to 204 kHz | 198.22 kHz | 199.19 kHz | 200.75 kHz | model |
-| Reset release to done | at most 1500 us | 953 us | 972 us | 1085 us | model |
-| Transistors against the model at the chosen code | at most 3% | 0.003% | 0.07% | 0.57% | model, extracted core |
+| Trimmed frequency | 196 to 204 kHz | 198.34 kHz | 199.72 kHz | 201.07 kHz | model |
+| Reset release to done | at most 1500 us | 952 us | 969 us | 1084 us | model |
+| Transistors against the model at the chosen code | at most 3% | 0.02% | 0.17% | 0.24% | model, extracted core |
 | Logic testbench failures, unknown outputs after reset | 0 | | 0, 0 | | Icarus |
 | Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | | 0, 8.59 ns, 0.114 ns | | OpenROAD |
 | Frequency at 1.2 V (stretch) | 140 to 280 kHz | | 133.2 kHz, missed | | extracted core |
 
-Two rows of the project's own also miss: the reversal of iout within a turn (1.14% at typical against 1%, extracted core) and the peak to peak over 30 mismatch samples at slow_cold (2 samples above 9.2 uA, worst 9.38 uA). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 180.6 to 199.6 kHz over the three corners there. The rows still missed are listed with their attempts in signoff/pending and doc/design_notes.rst. The 300-seed mismatch run and the corner crossings are recorded in doc/design_notes.rst.
+One row of the project's own also misses: the peak to peak over 30 mismatch samples at slow_cold (2 samples above 9.2 uA, worst 9.37 uA, extracted core). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 180.7 to 199.7 kHz over the three corners there. The rows still missed are listed with their attempts in signoff/pending and doc/design_notes.rst. The 300-seed mismatch run and the corner crossings are recorded in doc/design_notes.rst.
 
 ## Ports
 
