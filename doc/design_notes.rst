@@ -423,6 +423,9 @@ the extracted core comes from: 8.91 uA as extracted, 8.61 uA without any
 extracted capacitance, 8.78 uA without the capacitance of y, and 8.78 uA
 without that of x. The decision is slowed by the load on y and x, about
 0.1 uA each, and the move of y to its own track took back only 0.01 uA.
+The largest single coupling is 3.4 fF from x to y, across the gain stage,
+worth 0.07 uA (8.83 uA without it, same method after the move), which is
+not enough alone to bring the worst mismatch sample under 9.2 uA.
 
 A second trigger, not adopted
 -----------------------------
