@@ -527,6 +527,107 @@ clamp bias whose standing currents cancel by construction and that fits
 1.4 V at slow_cold, or an x level well below its present 0.66 to 0.74 V so
 that an nfet clamp can be biased above it.
 
+Schmitt stage margin, gate drive of the wide pair
+-------------------------------------------------
+
+A fifth round tried to hold the gate drive of the wide feedback pair at
+fast_hot. None of it went in. Margins come from the Schmitt half of the
+stability testbench copied into scratch decks (trigger held 1% of its trip
+current short of each trip), and thresholds, delays and supply current from
+the Schmitt testbench with the trial trigger in place, all on the schematic.
+Margins are given as dir high / dir low.
+
+A longer follower does hold the drive. With the pair sixteen times wider
+and XGF at W = 1 um, L = 0.5 um, the gate of XFBN sat 0.91 V above x at
+fast_hot, against 0.39 V with the present XGF, and the margin rose to
+84.1 / 85.1 degrees at typical, 54.0 / 55.1 degrees at slow_cold and
+84.6 / 85.9 degrees at fast_hot. XGF at W = 0.5 um, L = 1 um gave
+84.9 to 90.9 degrees at typical and fast_hot and again 54.0 / 55.1
+degrees at slow_cold. In the held state y then sat within 18 mV of x,
+so the pair worked as a plain resistor, and the trigger stopped
+working at every corner. dir was low at power-up, neither threshold was
+found, and the trigger drew up to 154 uA at fast_hot.
+
+The sixteen-fold pair with the present XGF already fails the Schmitt
+testbench. At slow_cold dir is low at power-up and no threshold is
+found, and at typical the upper delays are not found. A probe of the
+typical run shows a second stable state. As the 3 uA/us ramp falls below
+the lower threshold, x drops to 0.23 to 0.43 V and XFBN carries 1.8 to
+2.7 uA from y into x, which is the whole current of the loads XL1A and
+XL1B. y stays at 0.6 to 0.7 V, near the trip level of XA2, XFN carries
+less than 10 nA, and dir stays low with less than 1 uA in. The limit of
+the pair rises steeply as x falls, because XFBN's threshold drops with
+its source voltage while XGF keeps its gate a fixed V_SG above x. At
+slow_cold the drive rises further, since in the held state XG1 is in
+triode and rgn sits within 25 mV of vdd.
+
+Widening XFBN and XFBP separately gave the figures below. "None" is a state
+that stays below unity gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XFBN, XFBP width (times present)
+     - Typical (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+     - Schmitt testbench
+   * - 1, 1
+     - 26.5 / 18.8
+     - none / 13.4
+     - 27.4 / 45.4
+     - rows met, worst delay 49.9 ns at slow_cold
+   * - 1, 4
+     - 27.4 / 19.6
+     - none / 14.5
+     - 27.9 / 38.6
+     - rows met, worst delay 49.8 ns at slow_cold
+   * - 1, 16
+     - 31.2 / 11.5
+     - none / 12.7
+     - 31.9 / 34.7
+     - upper delay 51.6 ns at slow_cold
+   * - 4, 1
+     - 28.1 / 55.6
+     - none / 58.7
+     - 26.6 / 0.4
+     - upper delays not found at slow_cold
+   * - 4, 4
+     - 28.7 / 48.4
+     - none / 50.8
+     - 27.0 / 0.1
+     - dir low at power-up at slow_cold
+   * - 4, 16
+     - 31.2 / 37.5
+     - none / 31.8
+     - 30.8 / 5.0
+     - dir low at power-up at slow_cold
+   * - 16, 1
+     - 40.5 / 11.6
+     - 34.7 / 79.8
+     - 26.4 / 56.0
+     - no thresholds at slow_cold, upper delays not found at typical
+   * - 16, 4
+     - 42.4 / 36.6
+     - 39.3 / 48.5
+     - 26.0 / 44.1
+     - dir low at power-up at slow_cold, upper delays not found at typical
+   * - 16, 16
+     - 44.1 / 47.1
+     - 45.9 / 45.6
+     - 28.4 / 30.8
+     - dir low at power-up at slow_cold, upper delays not found at typical
+
+Margin and decision pull against each other in this stage. Near the trip
+the pole at x is set by the conductance from y to x. A device at its
+limit, or a clamp, gives about I / (n U_T) at the held current, which is
+2.3 uS for XFN at 0.1 uA (typical, dir high) and too little. A pair far
+from its limit gives more, but then it also holds y at x over a wide
+range of input current, and once x falls it carries the loads' current
+and holds the wrong state. Before the pair is widened again, its limit
+must stop rising as x falls, or the loads must carry well above the
+pair's largest current.
+
 Peak to peak over mismatch, second and third attempts
 -----------------------------------------------------
 
