@@ -109,7 +109,11 @@ Every net between the two rows has one m4 trunk in the channel. Each device
 terminal gets its own m3 riser, the gate over the middle of the device and
 the drain and source at least 0.75 um to either side, so that the three
 risers of a short device keep the m3 spacing. The gaps in the device tables
-keep the risers of the pMOS row clear of those of the nMOS row.
+keep the risers of the pMOS row clear of those of the nMOS row. The order
+of the trunks matters: kg, the gate of the copy's cascode, lies between the
+quiet bias trunks xr and rgp, because beside dirb it took a kick at every
+decision that stepped every copy of I_tri, and y has the top track to
+itself.
 
 The trigger's nets end on its edges as follows.
 
@@ -173,7 +177,9 @@ extraction run with
 
 In that run the core has no DRC violation, its 79 devices and 11 ports
 match spice/luntri_core.spice with its blocks, and the extracted wiring
-capacitance is 1423 fF (luntri_core.wiring_fF). The planted fault
+capacitance is 1421 fF (luntri_core.wiring_fF, ``signoff run
+signoff/luntri_core.toml`` at commit d157e47, after the trunks of the
+trigger were reordered). The planted fault
 fault_centroid_unit wires one M4 pair of the array to M3's drain, and LVS
 must refuse it (``--only lvs,faults``).
 
