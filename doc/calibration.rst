@@ -47,7 +47,8 @@ The state machine has four states.
      - Leaves on
    * - QUALIFY
      - 32
-     - the third of three sq periods that agree (to COUNT)
+     - the third of three sq periods that agree (to COUNT, or to FINISHED
+       when they are too slow)
    * - COUNT
      - trial code
      - the 32nd sq rise (to DISCARD, or to FINISHED after the last bit)
@@ -55,7 +56,7 @@ The state machine has four states.
      - trial code
      - the next sq rise (to COUNT)
    * - FINISHED
-     - final code, or 32 after a stall
+     - final code, 63 for a slow carrier, or 32 after a stall
      - reset only
 
 The registers are listed below. All of them are cleared or preset by rst_n,
@@ -129,6 +130,26 @@ Any period above 1.5 us can read 4 cycles, so a steady burst at 2 us can
 still qualify. If 32 rises pass without three agreeing periods, the search
 ends with fault.
 
+The qualifying periods also bound the carrier from below. Code 63 gives
+95/64 = 1.485 times the tuning current of mid code, and the frequency rises
+at most in proportion (the decision delays make it rise a little less). A
+carrier that code 63 can bring to 196 kHz therefore runs at 132 kHz or more
+at code 32, with a period of at most 7.58 us (15.2 cycles). We add the last
+two qualifying periods and end the search at once, with done, fault and
+trim 63, when they span 32 cycles (16 us) or more. Two periods of 15.2
+cycles read 30 or 31, so such a carrier never trips the bound. A reading of
+32 means a carrier below 129 kHz, and every carrier at 125 kHz or less reads
+at least 32. Between 125 and 129 kHz the reading depends on the phase of sq,
+and a carrier that passes runs the full search and faults at the range check
+of code 63, which brings it to 191.6 kHz at most.
+
+We use two periods because one period reads to a whole cycle, about 6% at
+16 cycles, which would either put a 133 kHz carrier at risk or let carriers
+as slow as 117.6 kHz through. The count at code 32 is finer but needs 32
+periods, 320 us at 100 kHz. With a missing reference the whole carrier runs
+at about 52 kHz (38.5 cycles a period), so it now ends after four sq rises
+instead of walking to code 63 through six full counts.
+
 Counting and search
 -------------------
 
@@ -158,7 +179,9 @@ cleared below 317 counts, which is a carrier above about 201.9 kHz at code
 
 A search takes about 200 carrier periods, 0.94 ms at 200 kHz and 1.11 ms
 for the 140 kHz carrier of the testbench. A count of 1023 saturates, which
-is 32 periods at 62.5 kHz, and reads as "keep".
+is 32 periods at 62.5 kHz, and reads as "keep". A carrier that passes the
+slow bound runs at 125 kHz or more at code 32, and so at 62.5 kHz or more
+even at code 0.
 
 Faults
 ------
@@ -182,6 +205,10 @@ Faults
    * - carrier below the trim range
      - final code 63 and N(63) ≥ 327, so code 63 runs below 196 kHz
      - 63
+   * - carrier too slow for any code
+     - two qualifying periods that span 32 cycles (16 us) or more, so below
+       129 kHz at code 32
+     - 63
 
 The range checks flag an end code that leaves the carrier outside 200 kHz
 within 2%, to the resolution of one count (about 0.3%, so the edge lies
@@ -190,9 +217,16 @@ last step, so no extra count is needed.
 They compare the accumulated product N · (64 + 2c) of that step with 62,129
 at code 63 and 20,064 at code 1. A first version applied the keep test half
 a code beyond the end code, and so raised fault on a 140 kHz carrier that
-code 63 trimmed to 199.3 kHz. A carrier far
-below the range takes long to reach done (5.1 ms for 30 kHz at code 32),
-because its counts saturate only after 1023 cycles at each step.
+code 63 trimmed to 199.3 kHz.
+
+The stall watchdog runs from reset release, so it also ends the search when
+the carrier needs more than 64 us to give its first sq edge. Done and fault
+then rise with trim at 32, and the carrier that starts afterwards is ignored
+until the next reset. A carrier that starts 100 us after reset release
+therefore ends with done and fault about 64 us after reset release, and
+rst_n must be held until the carrier runs when it can start that late. The
+extracted core starts within 8.08 us of a 10 us supply ramp (luntri
+datasheet, Electrical characteristics), well inside the 64 us.
 
 Reset
 -----
@@ -277,7 +311,9 @@ rule (or its neighbour, when the midpoint between them lies within 1 kHz of
 200 kHz), within 2% of 200 kHz on the model's sq, with fault low and done
 within 1.5 ms of reset release. Both 160 kHz carriers end on such a
 neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
-199.9 kHz and a count of 32 periods resolves about 0.3%.
+199.9 kHz and a count of 32 periods resolves about 0.3%. A case that
+expects fault must also hold trim, done and fault for 400 clock cycles
+(200 us) after done.
 
 .. list-table::
    :header-rows: 1
@@ -288,9 +324,12 @@ neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
    * - 140k, 160k_slow_up, 200k, 200k_fast_up, 240k, 280k_fast_up
      - 140 to 280 kHz, K_UP / K_DN of 0.8, 1.3 and 1.2 in the named cases
      - trimmed, codes 60, 48, 32, 32, 21 and 13
-   * - 30k, 120k
-     - 30 and 120 kHz
-     - code 63 and fault, within 8 and 2 ms
+   * - 30k, 52k_no_reference, 100k, 120k
+     - 30, 52, 100 and 120 kHz
+     - code 63 and fault from the slow bound, within 200 us
+   * - 130k_above_bound
+     - 130 kHz, just above the slow bound
+     - code 63 and fault from the range check, done after 500 us
    * - 420k
      - 420 kHz
      - code 0 and fault
@@ -316,8 +355,11 @@ neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
      - 600 kHz, periods too short to qualify
      - code 32 and fault
    * - late_start
-     - 180 kHz whose first edge comes 50 us after reset release
+     - 180 kHz whose first edge comes 49 us after reset release
      - trimmed, no fault from the 64 us watchdog
+   * - late_start_100us
+     - 180 kHz whose first edge comes 100 us after reset release
+     - code 32 and fault from the watchdog, done between 63 and 66 us
    * - reset_mid_search, reset_mid_search_slow
      - 240 and 140 kHz, reset at 400 and 900 us
      - outputs at 32, 0, 0 in reset, then a full new search
@@ -325,3 +367,11 @@ neighbour, code 48 at 198.7 kHz, because the frequency at code 48.5 is
 The planted fault tests/faults/keep_rounding.patch drops the rounding and
 keeps a bit whenever N(c) > 320. The search then truncates, and five cases
 fail on their code.
+
+In ``signoff sim signoff/luntri.toml logic --corner typical`` at commit
+31042eb plus the slow bound (Icarus), failures and unknown_outputs were both
+0. The slow carriers reached done with fault at 102.25 us (30k), 59.75 us
+(52k_no_reference), 32.25 us (100k) and 27.25 us (120k).
+130k_above_bound faulted at 1187.25 us through the full search, and
+late_start_100us faulted at 63.75 us with trim 32. Every trimmed case ended
+at the same code and done time as with the logic of commit 31042eb.

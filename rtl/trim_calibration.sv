@@ -5,7 +5,8 @@
 // 32. Each step counts 2 MHz cycles over 32 carrier periods and keeps its bit
 // when the count shows the frequency half a code below still under 200 kHz,
 // which rounds the result to the nearest code. A stalled sq, a carrier that
-// never settles and a carrier outside the trim range end with fault and done.
+// never settles and a carrier outside the trim range end with fault and done,
+// and a carrier too slow for any code does so as soon as it qualifies.
 
 module trim_calibration (
     input  logic       clk,
@@ -22,6 +23,7 @@ module trim_calibration (
   localparam logic [1:0] FINISHED = 2'd3;
 
   localparam logic [5:0] MID_CODE = 6'd32;
+  localparam logic [5:0] TOP_CODE = 6'd63;
   localparam logic [9:0] COUNT_MAX = 10'd1023;
 
   // A qualifying period must be 4 clocks (2 us) or longer. This rejects the
@@ -35,6 +37,13 @@ module trim_calibration (
   // 66), which puts code 0 above 204 kHz.
   localparam logic [17:0] TOP_BOUND    = 18'd62129;
   localparam logic [17:0] BOTTOM_BOUND = 18'd20064;
+
+  // Slow carrier, on the last two qualifying periods at code 32. Code 63
+  // gives 1.485 times the tuning current of mid code, so a carrier that it
+  // can bring to 196 kHz runs at 132 kHz or more and spans at most 31 clocks
+  // over two periods. A span of 32 clocks (16 us) or more is below 129 kHz,
+  // and every carrier at 125 kHz or less reads at least 32.
+  localparam logic [10:0] SLOW_SPAN = 11'd32;
 
   logic [1:0] state;
   logic [5:0] code;
@@ -67,6 +76,13 @@ module trim_calibration (
   assign scaled_difference = {1'b0, difference, 2'b00} + {3'b000, difference};
   assign agree = scaled_difference <= {3'b000, last_period} + 13'd5;
   assign plausible = count >= PERIOD_MIN;
+
+  // span of the last two periods
+  logic [10:0] span;
+  logic        too_slow;
+
+  assign span     = {1'b0, last_period} + {1'b0, count};
+  assign too_slow = span >= SLOW_SPAN;
 
   // keep test, N * (64 + 2c) > 320 * (63 + 2c)
   // The product is accumulated alongside the count, which is far smaller
@@ -120,7 +136,12 @@ module trim_calibration (
             agreed <= 2'd2;
           else if (agreed == 2'd2)
             agreed <= 2'd3;
-          else begin
+          else if (too_slow) begin
+            code  <= TOP_CODE;
+            state <= FINISHED;
+            done  <= 1'b1;
+            fault <= 1'b1;
+          end else begin
             state   <= COUNT;
             periods <= 5'd0;
           end

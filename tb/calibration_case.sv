@@ -12,6 +12,7 @@ module calibration_case #(
     parameter int  EXPECT_FAULT = 0,
     parameter int  EXPECT_CODE = -1,
     parameter real DONE_LIMIT_US = 1500.0,
+    parameter real DONE_AFTER_US = 0.0,
     parameter int  CARRIER = 1,
     parameter real STOP_AT_US = 0.0,
     parameter int  GLITCH = 0,
@@ -28,6 +29,7 @@ module calibration_case #(
   localparam real T_DECIDE = 0.04;
   localparam real TARGET_KHZ = 200.0;
   localparam real RELEASE_NS = 1000.0;
+  localparam int  HOLD_CYCLES = 400;
 
   // slopes for the untrimmed frequency, I_tun(32) = 1 uA
   localparam real K_UP = (I_HI - I_LO) * (1.0 + SLOPE_RATIO) /
@@ -175,6 +177,8 @@ module calibration_case #(
       fail($sformatf("no done within %.1f us", DONE_LIMIT_US));
     end else begin
       final_code = trim;
+      if (done_us < DONE_AFTER_US)
+        fail($sformatf("done at %.2f us, expected after %.1f us", done_us, DONE_AFTER_US));
       if (fault !== EXPECT_FAULT[0])
         fail($sformatf("fault %b, expected %0d", fault, EXPECT_FAULT));
 
@@ -192,6 +196,12 @@ module calibration_case #(
         if (khz < 0.98 * TARGET_KHZ || khz > 1.02 * TARGET_KHZ)
           fail($sformatf("trimmed to %.2f kHz at code %0d", khz, trim));
         if (done !== 1'b1 || fault !== 1'b0 || trim !== final_code)
+          fail("outputs moved after done");
+      end else begin
+        // A faulted search must hold its outputs, even when sq starts or
+        // changes afterwards.
+        repeat (HOLD_CYCLES) @(posedge clk);
+        if (done !== 1'b1 || fault !== 1'b1 || trim !== final_code)
           fail("outputs moved after done");
       end
 

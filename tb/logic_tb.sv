@@ -3,7 +3,7 @@
 // Self-checking testbench of trim_calibration around carrier_model
 module logic_tb;
 
-  localparam int CASES = 21;
+  localparam int CASES = 25;
   localparam real TIMEOUT_NS = 12.0e6;
 
   logic clk = 1'b0;
@@ -28,10 +28,16 @@ module logic_tb;
 
   // carriers outside the trim range
   calibration_case #(.NAME("30k"), .UNTRIMMED_KHZ(30.0), .EXPECT_FAULT(1), .EXPECT_CODE(63),
-                     .DONE_LIMIT_US(8000.0))
+                     .DONE_LIMIT_US(200.0))
       case_30 (.clk(clk), .failures(failures[6]), .finished(finished[6]));
+  calibration_case #(.NAME("52k_no_reference"), .UNTRIMMED_KHZ(52.0), .EXPECT_FAULT(1),
+                     .EXPECT_CODE(63), .DONE_LIMIT_US(200.0))
+      case_52 (.clk(clk), .failures(failures[21]), .finished(finished[21]));
+  calibration_case #(.NAME("100k"), .UNTRIMMED_KHZ(100.0), .EXPECT_FAULT(1), .EXPECT_CODE(63),
+                     .DONE_LIMIT_US(200.0))
+      case_100 (.clk(clk), .failures(failures[22]), .finished(finished[22]));
   calibration_case #(.NAME("120k"), .UNTRIMMED_KHZ(120.0), .EXPECT_FAULT(1), .EXPECT_CODE(63),
-                     .DONE_LIMIT_US(2000.0))
+                     .DONE_LIMIT_US(200.0))
       case_120 (.clk(clk), .failures(failures[7]), .finished(finished[7]));
   calibration_case #(.NAME("420k"), .UNTRIMMED_KHZ(420.0), .EXPECT_FAULT(1), .EXPECT_CODE(0))
       case_420 (.clk(clk), .failures(failures[8]), .finished(finished[8]));
@@ -43,6 +49,11 @@ module logic_tb;
       case_133 (.clk(clk), .failures(failures[16]), .finished(finished[16]));
   calibration_case #(.NAME("392k_edge"), .UNTRIMMED_KHZ(392.0), .EXPECT_CODE(0))
       case_392 (.clk(clk), .failures(failures[17]), .finished(finished[17]));
+
+  // just above the slow bound, so the search runs to the range check at code 63
+  calibration_case #(.NAME("130k_above_bound"), .UNTRIMMED_KHZ(130.0), .EXPECT_FAULT(1),
+                     .EXPECT_CODE(63), .DONE_AFTER_US(500.0))
+      case_130 (.clk(clk), .failures(failures[23]), .finished(finished[23]));
 
   // no sq, and sq that stops during the search
   calibration_case #(.NAME("no_sq"), .CARRIER(0), .EXPECT_FAULT(1), .EXPECT_CODE(32),
@@ -61,12 +72,19 @@ module logic_tb;
   calibration_case #(.NAME("irregular_start"), .UNTRIMMED_KHZ(215.0), .GLITCH(3), .T_START(45.0))
       case_irregular (.clk(clk), .failures(failures[18]), .finished(finished[18]));
 
-  // a carrier that never settles, and one that starts late
+  // a carrier that never settles, and carriers that start late
   calibration_case #(.NAME("600k_unsettled"), .UNTRIMMED_KHZ(600.0), .EXPECT_FAULT(1),
                      .EXPECT_CODE(32), .DONE_LIMIT_US(100.0))
       case_600 (.clk(clk), .failures(failures[19]), .finished(finished[19]));
   calibration_case #(.NAME("late_start"), .UNTRIMMED_KHZ(180.0), .T_START(50.0))
       case_late (.clk(clk), .failures(failures[20]), .finished(finished[20]));
+
+  // The first edge comes 100 us after reset release, so the stall watchdog
+  // ends the search at 64 us with trim back at 32.
+  calibration_case #(.NAME("late_start_100us"), .UNTRIMMED_KHZ(180.0), .T_START(101.0),
+                     .EXPECT_FAULT(1), .EXPECT_CODE(32), .DONE_AFTER_US(63.0),
+                     .DONE_LIMIT_US(66.0))
+      case_late_100 (.clk(clk), .failures(failures[24]), .finished(finished[24]));
 
   // reset in the middle of a search
   calibration_case #(.NAME("reset_mid_search"), .UNTRIMMED_KHZ(240.0), .RESET_AT_US(400.0))
