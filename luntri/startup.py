@@ -1,4 +1,4 @@
-"""Start-up time of the carrier from the iout and sq waveforms of the start-up bench."""
+"""Start-up time and trigger chatter of the carrier from the start-up bench's waveforms."""
 
 import argparse
 import os
@@ -19,6 +19,11 @@ HIGH_CROSSING = 9e-6
 RUN_LENGTH = 3
 SETTLED_HALVES = 4
 
+# sq pulses shorter than RUNT_WIDTH count as chatter once the supply has
+# passed RUNT_SUPPLY of its final value.
+RUNT_WIDTH = 100e-9
+RUNT_SUPPLY = 0.9
+
 
 def edges(time, sq):
     """Times where sq crosses the middle of its swing, either way."""
@@ -38,6 +43,10 @@ def start_up(time, iout, sq, ramp_end):
     halves = np.diff(crossings)
     settled = np.median(halves[-SETTLED_HALVES:])
 
+    # A carrier that stops before the end of the record has not started.
+    if time[-1] - crossings[-1] > 2.5 * settled:
+        return None
+
     good = []
     for start, end in zip(crossings[:-1], crossings[1:]):
         inside = (time >= start) & (time <= end)
@@ -56,9 +65,27 @@ def ramp_end(time, supply):
     return float(time[np.argmax(supply >= 0.999 * supply[-1])])
 
 
+def supply_time(time, supply, share):
+    """First time the supply passes a share of its final value, between samples."""
+    level = share * supply[-1]
+    index = int(np.argmax(supply >= level))
+    if index == 0:
+        return float(time[0])
+    fraction = (level - supply[index - 1]) / (supply[index] - supply[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def runts(time, sq, supply):
+    """Count of sq pulses shorter than RUNT_WIDTH that end at or after the RUNT_SUPPLY time."""
+    crossings = edges(time, sq)
+    widths = np.diff(crossings)
+    late = crossings[1:] >= supply_time(time, supply, RUNT_SUPPLY)
+    return int(np.count_nonzero(late & (widths < RUNT_WIDTH)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m luntri.startup",
-                                     description="Start-up time from the start-up bench's waveforms.")
+                                     description="Start-up time and sq runts from the start-up bench's waveforms.")
     parser.add_argument("path", nargs="?", help=f"{FILE_NAME} or its folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
@@ -73,13 +100,15 @@ def main(argv=None):
         print(f"startup: error: {exc}", file=sys.stderr)
         return 1
 
-    end = ramp_end(columns["time"], columns["supply"])
-    delay = start_up(columns["time"], columns["iout"], columns["sq"], end)
+    time, sq, supply = columns["time"], columns["sq"], columns["supply"]
+    chatter = runts(time, sq, supply)
+    delay = start_up(time, columns["iout"], sq, ramp_end(time, supply))
     if delay is None:
         print(f"startup: error: no {RUN_LENGTH} regular half-periods with iout across "
               f"{1e6 * LOW_CROSSING:g} and {1e6 * HIGH_CROSSING:g} uA after the ramp", file=sys.stderr)
         return 1
     print(f"osc_us = {1e6 * delay:.6g}")
+    print(f"runts = {chatter}")
     return 0
 
 
