@@ -781,3 +781,44 @@ qualifies, and a carrier whose first edge comes 50 us after reset. Each of
 the four altered copies now fails the testbench (logic testbench in
 Icarus, one to four failures each).
 
+
+A Schmitt trigger without a feedback stage, first cut
+-----------------------------------------------------
+
+The transimpedance stage of the trigger cannot be compensated (design
+review R22), so we tried a comparison with no amplifier loop. The copy,
+drawn as half of M9 (five of its 10 um fingers), meets the threshold units
+on a comparison node x. One 1 uA unit sinks from x always, and four more
+are steered onto x while the current rises, so the node balances at 1 and
+5 uA of copy, which is 2 and 10 uA of I_tri. Away from balance x is held
+by two clamps whose gates come from replicas of the sense device: an nMOS
+follower from vdd below the trip point, and an nMOS diode into a low rail
+above it, where the four steered units return while the current falls.
+A cascoded nMOS reads x and drives the inverters. The steering of the four
+units is the hysteresis, and it acts in the direction of each decision, so
+one edge is given per crossing. The trigger draws 5 uA for the comparison
+and about 2 uA of bias.
+
+Single runs of the Schmitt testbench on the schematic at the three corners
+gave thresholds of 9.93 to 10.14 uA and 1.95 to 2.01 uA and 7.1 to 7.9 uA of
+supply current, but decision delays of 43 to 81 ns against the 50 ns row.
+An AC run with x held at its trip level (typical, rising state) put 30 to
+35 fF on x, where about 10 fF was planned. Near the trip the clamp carries
+only tens of nA, so x moves at that current over that capacitance. Most of
+it came through the threshold cascode: at 5 uA its 0.15 um channel has a
+gm of only about 11 times its gds, and removing the steered units from its
+source took 12 fF off x. The cut is not adopted. The next one needs a
+threshold cascode with real gain (a longer channel), or the steering of the
+four units under their own cascode, before the delay can be judged again.
+
+Start-up measurement of a carrier that stops
+--------------------------------------------
+
+The start-up measurement took its settled half-period from the last sq
+crossings in the record, so a carrier that ran four or more periods after
+the ramp and then stopped still passed. It now fails a record whose last
+sq crossing lies more than 2.5 settled half-periods before the end, and a
+pytest case covers it. The same measurement now also counts sq pulses
+shorter than 100 ns once the supply has passed 90%. In one start-up run at
+typical (signoff sim, extracted core, trigger as drawn) it counted 3 such
+pulses: 10.2 ns at 10.15 us, then 4.9 and 60.9 ns at 10.46 to 10.52 us.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The first cut of the whole carrier was then read
 the same way, with its netlists, testbenches and the waveforms of its
-sign-off run (rows R8 to R20). They worked concrete cases through it by hand
+sign-off run (rows R8 to R20), and the drawn core with the model and the
+logic after it (rows R21 to R25). They worked concrete cases through it by hand
 and from the kit's model files. A second reading of the plan added case S1.
 The table keeps each finding, the fix taken and the run that covers it.
 Figures in the failing cases are the reviewers' hand calculations. The
@@ -204,6 +205,57 @@ pending list of the sign-off configuration.
        S1 at every supply.
      - rows supply_frequency_change (at most 3%) and supply_duty (48.5 to
        51.5% at 1.4, 1.8 and 1.95 V), supply testbench at typical
+   * - R21
+     - A trim change kicks pcas, the switch drivers' low rail and the
+       cascode gate of every fixed output of bias_dac, by 140 to 150 mV.
+       itun, ith and iref1 drop for about 50 ns, and iout notches by 17%
+       of peak to peak (30% at the worst phase) on each of the six changes
+       of a calibration.
+     - major
+     - Not built yet. The switch drivers get a rail of their own and the
+       fixed outputs a quiet cascode bias, with charge-balanced switches.
+     - not yet: a trim-step testbench with rows on the notch and the turn
+       levels; listed as bias_rail in the pending list
+   * - R22
+     - The Schmitt trigger's transimpedance stage has no operating point
+       to compensate, because its loop gain and its second pole at x are
+       set by currents that sweep through zero at the trip. It reads
+       13.4 deg of phase margin, chatters at power-up (sq pulses of 3.9 to
+       68.6 ns), takes 49.9 ns to decide at slow_cold, and leaves 2 of 30
+       slow mismatch samples above 9.2 uA of peak to peak.
+     - critical
+     - Not built yet. A comparison with no marginal loop. A first cut with
+       a clamped comparison node and an open-loop sense stage is recorded
+       in the design notes; it missed the decision-delay row.
+     - locked row stability (still pending); start-up testbench figure
+       runts (built, at most 0 once the trigger is replaced, 3 at
+       typical today); rows on edges per crossing, threshold mismatch and
+       trigger current not yet; listed as trigger in the pending list
+   * - R23
+     - With the reference missing the carrier runs at about 52 kHz. The
+       logic qualified it, kept every bit and raised fault only at code
+       63, 3854 us after reset release (2009 us at 100 kHz).
+     - major
+     - The logic ends the search with done and fault as soon as two
+       qualifying periods span 32 clocks or more (below 129 kHz).
+     - logic testbench cases 52k_no_reference, 100k, late_start_100us and
+       130k_above_bound in row logic_bench; flow rows
+   * - R24
+     - The up ramp is curved. M8C copies I_C through a gate line of about
+       3.4 pF that I_C itself charges, so the up slope falls by 13% along
+       the ramp while the down slope holds within 1.4%, and naturally
+       sampled PWM of a sine has 1.5 to 1.8% THD.
+     - major
+     - Not built yet. An up current that follows I_C without lag.
+     - not yet: rows on slope flatness, linearity at every corner and PWM
+       distortion; listed as up_ramp in the pending list
+   * - R25
+     - The carrier draws 46.0 uA, of which the Schmitt trigger 20.2 uA
+       and the bias DAC 12.1 uA.
+     - major
+     - Comes with R22: the new trigger draws at most 8 uA.
+     - locked row supply_current; a row on the trigger's own current not
+       yet; listed under trigger in the pending list
 
 The changed loop, switch and bias DAC were then given with the
 specification to a reviewer who had no part in them, who worked the

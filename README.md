@@ -23,7 +23,7 @@ M4's drain sits under the cascode MC4, so the carrier does not follow the supply
 
 ![drawn core](doc/luntri_core.png)
 
-The trim calibration logic (SystemVerilog) holds trim at 32 until sq runs steadily, then searches the code nearest to 200 kHz by successive approximation, counting 2 MHz cycles over 32 carrier periods at each step. It is simulated in Icarus Verilog against a real-number model of the carrier whose parameters are fitted to block simulations at the same corner, and it goes through the stock OpenROAD flow on sky130hd. doc/datasheet.rst is the datasheet; doc/calibration.rst, doc/model.rst, doc/layout.rst and doc/flow.rst describe the logic, the model, the drawn core and the flow.
+The trim calibration logic (SystemVerilog) holds trim at 32 until sq runs steadily, then searches the code nearest to 200 kHz by successive approximation, counting 2 MHz cycles over 32 carrier periods at each step. A carrier too slow for any code to bring to 200 kHz (below about 129 kHz, as with a missing reference) ends the search at once with done and fault. It is simulated in Icarus Verilog against a real-number model of the carrier whose parameters are fitted to block simulations at the same corner, and it goes through the stock OpenROAD flow on sky130hd. doc/datasheet.rst is the datasheet; doc/calibration.rst, doc/model.rst, doc/layout.rst and doc/flow.rst describe the logic, the model, the drawn core and the flow.
 
 ## Results
 
