@@ -8,7 +8,11 @@ CROSSING_CORNERS := ss_1v4_70c,ff_1v4_70c,ff_1v95_0c,ss_passives_low,ff_passives
 
 .PHONY: carrier logic model test pytest signoff sim mismatch300 crossings layout layout-plot flow flow-plot plots clean
 
-carrier:
+# Benches of signoff/luntri.toml simulate the drawn core, so these targets
+# draw it first when the layout scripts are newer than its GDS.
+LAYOUT_GDS := build/layout/luntri_core.gds
+
+carrier: $(LAYOUT_GDS)
 	signoff sim $(CONFIG) carrier --corner $(CORNER) --samples 0
 
 # trim logic testbench and reset test in Icarus
@@ -16,19 +20,19 @@ logic:
 	signoff sim $(CONFIG) logic --corner typical
 
 # model fit, trim search and agreement at one corner
-model:
+model: $(LAYOUT_GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # 300 mismatch samples of the carrier at slow_cold, one ngspice a core
-mismatch300:
+mismatch300: $(LAYOUT_GDS)
 	signoff sim $(CONFIG) carrier --corner slow_cold --samples 300 --out build/signoff/mismatch300
 
 # block benches at the corner crossings that CI does not run
-crossings:
+crossings: $(LAYOUT_GDS)
 	signoff sim $(CROSSINGS) dac mirror schmitt headroom stability startup carrier \
 		--corner $(CROSSING_CORNERS) --samples 0 --out build/signoff/crossings
 
-sim:
+sim: $(LAYOUT_GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
@@ -54,6 +58,9 @@ flow-plot:
 
 LAYOUT_CELLS := luntri_core loop_array ramp_cap loop_nmos loop_pmos \
 	current_switch loop_compensation schmitt_trigger
+
+$(LAYOUT_GDS): $(wildcard layout/*.tcl)
+	$(MAKE) layout
 
 # one Magic run for each cell, logs in build/layout
 layout:

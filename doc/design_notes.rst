@@ -811,6 +811,85 @@ source took 12 fF off x. The cut is not adopted. The next one needs a
 threshold cascode with real gain (a longer channel), or the steering of the
 four units under their own cascode, before the delay can be judged again.
 
+A Schmitt trigger without a feedback stage, second cut
+------------------------------------------------------
+
+The second cut keeps the comparison node x of the first and follows the
+capacitance budget of design review R26. The copy is again half of M9, now
+through a pMOS cascode XMK of 0.15 um channel whose gate comes from a dense
+pMOS diode, so the copy keeps 0.25 to 0.49 V of V_SD over the corners. The fixed
+1 uA unit sits under its own nMOS cascode, and the four steered units reach
+x through a cascode XON whose gate is switched between a bias level and vss,
+so their drains are no longer on x while the current rises. While the
+current falls, the four units are fed from vdd by XSF, whose gate is a
+diode level about 0.2 V above the sense device's trip, and by a diode XFD from
+x, so x is held by that split and returns to the trip level as the excess
+current vanishes. A source follower XFN, with its gate from a replica chain,
+holds x while the threshold exceeds the copy. A cascoded sense device reads
+x into a 0.5 uA load, and inverters give dir, dirb and sq. The threshold
+units are W = 4 um, L = 10 um, because the W = 2 um, L = 20 um unit of the
+first cut loses 2.3% of its current at 0.3 V of V_DS at slow_cold (1.6% at
+W = 4 um, L = 10 um).
+
+Single runs of the Schmitt testbench on the schematic at the three corners
+gave the figures below (decks not kept). The delays are in the order upper
+and lower threshold at 2 uA/us, then at 5 uA/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thresholds (uA)
+     - Delays (ns)
+     - Supply (uA)
+   * - typical
+     - 10.26, 2.051
+     - 58.6, 43.4, 42.8, 39.4
+     - 7.6
+   * - slow_cold
+     - 10.32, 2.097
+     - 68.5, 46.2, 51.7, 39.8
+     - 7.2
+   * - fast_hot
+     - 10.12, 1.992
+     - 53.8, 43.6, 40.4, 39.5
+     - 8.1
+
+The upper decision misses the 50 ns row at the least slope, and the lower
+threshold is 4.9% high at slow_cold. Series 0 V probes on every device at x
+(AC run at 100 MHz, slow_cold, held just below the upper trip) put 24 fF on
+x: 11.9 fF through XON, whose 0.15 um channel at 0.37 V of V_DS passes on
+much of the 15 fF of unit drains below it, 5.2 fF from XMK, 2.4 fF from the
+sense gate, 2.1 fF from the fixed unit's cascode, 1.75 fF from XFD and
+0.9 fF from XFN. A W = 4 um, L = 10 um unit alone shows 3.8 fF at its drain.
+A full-size copy with every device on x scaled with it decided more slowly
+(66.5 to 76.4 ns at the upper threshold and 2 uA/us) and drew 12.0 to
+13.1 uA, because the capacitance on x grows with the copy.
+
+The lower decision is limited by the sense output y rather than by x. Near
+the trip both clamps carry 5 to 20 nA, so x moves quasi-statically, the
+sense current departs from its 0.5 uA load by only tens of nA, and y must
+slew about 0.8 V on about 10 fF before the first inverter switches. A 1 or
+2 uA load raised the sense device's trip level out of the clamps' window
+and moved the lower threshold to 2.09 to 2.48 uA.
+
+Three more failures were met on the way. The copy ran 2 to 5% light where
+its cascode gate sat at vss, because its V_SD fell to 0.19 V at slow_cold
+against about 1 V on M9 (drain-induced barrier lowering). With XON's gate
+driven from the sense output through two inverters, the gate kick of XON
+lifted x by about 70 mV just after the lower decision while y was still
+near mid-rail, and dir toggled six times within 0.2 us at typical. And a
+W = 16 um device of four fingers carried 5.8% more than four separate
+W = 4 um units, because the model bin follows the total width, so matched
+units stay separate instances. nfet_01v8 at W = 0.42 um and L = 20 um, and
+fingers of 1.68 um at L = 1 um, fail the model's parameter check at the ss
+corner.
+
+The cut is not adopted. The next step is to make the hysteresis act from
+the first move of x in current mode, so that no node swings hundreds of
+millivolts before the threshold current starts to steer, and to take the
+unit drains and the short cascodes off x.
+
 Start-up measurement of a carrier that stops
 --------------------------------------------
 

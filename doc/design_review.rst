@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. The first cut of the whole carrier was then read
 the same way, with its netlists, testbenches and the waveforms of its
 sign-off run (rows R8 to R20), and the drawn core with the model and the
-logic after it (rows R21 to R25). They worked concrete cases through it by hand
-and from the kit's model files. A second reading of the plan added case S1.
+logic after it (rows R21 to R25), then the slow-carrier bound and the
+first loop-free trigger (rows R26 and R27). They worked concrete cases
+through it by hand and from the kit's model files. A second reading of the plan added case S1.
 The table keeps each finding, the fix taken and the run that covers it.
 Figures in the failing cases are the reviewers' hand calculations. The
 specific current in R6 comes from a design-time DC sweep of an nfet_01v8
@@ -256,6 +257,28 @@ pending list of the sign-off configuration.
      - Comes with R22: the new trigger draws at most 8 uA.
      - locked row supply_current; a row on the trigger's own current not
        yet; listed under trigger in the pending list
+   * - R26
+     - The first loop-free trigger decided in 43 to 81 ns, because its
+       comparison node integrates the difference current, which grows at
+       the copy's slope, and 30 to 35 fF sat on the node with about 90 mV
+       to move.
+     - major
+     - Not built yet. At most about 10 fF and 80 mV on the comparison
+       node, every current through a cascode with real gain, and a
+       threshold that steers from the first move of the sense stage. A
+       second cut is recorded in the design notes; it put 24 fF on the
+       node and missed the delay row at the least slope.
+     - not yet: row schmitt_delay at the least and greatest slope on the
+       new trigger; listed as trigger in the pending list
+   * - R27
+     - ``make carrier`` on a fresh clone stopped at once, because the
+       carrier testbench simulates the drawn core and nothing had drawn
+       it.
+     - minor
+     - Every make target whose testbench simulates the drawn core depends
+       on the core's GDS, which is drawn when the layout scripts are newer.
+     - ``make carrier`` as the first command in a fresh clone, which drew
+       the core and printed every carrier row in 52 s
 
 The changed loop, switch and bias DAC were then given with the
 specification to a reviewer who had no part in them, who worked the
