@@ -1,4 +1,4 @@
-luntri Schmitt trigger: thresholds, decision delay and supply current
+luntri Schmitt trigger: thresholds, decision delay, edges per crossing and supply current
 
 * carrier slopes in uA/us
 * The static thresholds are taken on a slowed triangle. The delays are taken
@@ -89,7 +89,7 @@ xff 0 sq 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 Csq sq 0 20f
 
 .control
-save v(dir) i(Vtrig) i(Vm9)
+save v(dir) v(sq) i(Vtrig) i(Vm9)
 tran 1n $&tstop_v 0 2n
 
 let vh = vdd_v / 2
@@ -108,8 +108,18 @@ let t_hi = 0
 let t_lo = 0
 meas tran t_hi when v(dir)=$&vh fall=1
 meas tran t_lo when v(dir)=$&vh rise=1
-let th_hi_ua = 1e6 * (ia_v + slow_v * (t_hi - t1_v))
-let th_lo_ua = 1e6 * (ic_v - slow_v * (t_lo - t4_v))
+* Thresholds are read as M9's own current at the dir edges, since the sink
+* also feeds Rin and would read a few nA low.
+let th_hi_ua = 0
+let th_lo_ua = 0
+if t_hi > t1_v and t_hi < t2_v
+  meas tran m9_hi find i(Vm9) at=$&t_hi
+  let th_hi_ua = 1e6 * m9_hi
+end
+if t_lo > t4_v and t_lo < t5_v
+  meas tran m9_lo find i(Vm9) at=$&t_lo
+  let th_lo_ua = 1e6 * m9_lo
+end
 if t_hi > t1_v and t_hi < t2_v and ok > 0
   print th_hi_ua
 else
@@ -168,6 +178,34 @@ foreach k 0 1
     let lag_hi_ns = 1e9 * (tc_hi - ts) - 1e3 * th_hi_ua / slope_lo_v
     let lag_lo_ns = 1e9 * (tc_lo - tp) - 1e3 * (1e6 * ipk_v - th_lo_ua) / slope_lo_v
     print lag_hi_ns lag_lo_ns
+  end
+end
+
+* sq edges in each crossing at the least and the greatest slope
+* A second crossing inside a window counts as a second edge, whatever its
+* width. The last window has no later edge, so edge_second may fail there.
+let bounds = vector(5)
+let bounds[0] = t8_v
+let bounds[1] = t9_v
+let bounds[2] = t10_v
+let bounds[3] = t11_v
+let bounds[4] = t12_v
+foreach k 0 1 2 3
+  let ws = bounds[$k]
+  let we = bounds[$k + 1]
+  let edge_first = -1
+  let edge_second = -1
+  meas tran edge_first when v(sq)=$&vh cross=1 td=$&ws
+  meas tran edge_second when v(sq)=$&vh cross=2 td=$&ws
+  let sq_edges = 0
+  if edge_first > ws and edge_first < we
+    let sq_edges = 1
+    if edge_second > ws and edge_second < we
+      let sq_edges = 2
+    end
+  end
+  if ok > 0
+    print sq_edges
   end
 end
 

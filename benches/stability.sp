@@ -1,4 +1,6 @@
 luntri follower loop stability testbench
+* The Schmitt trigger holds no feedback amplifier, only the positive feedback
+* of its hysteresis, so the two follower loops are the loops measured here.
 * Each follower loop is driven by an AC current at its high-impedance node (D1
 * or D3). The source node that it regulates (S1 or S2) then moves by
 * -(T/(1+T))/g_s, where g_s = gm + gmbs + gds of M1 or M3 carries the loop's
@@ -83,84 +85,4 @@ foreach level $levels
 end
 .endc
 
-* Schmitt trigger transimpedance stage
-* Two triggers, one held in each state with dir and dirb driven by sources at
-* the levels that it drives itself. The stage trips on its own near each
-* threshold, and right at the trip the operating point lies on its unstable
-* middle branch, so each is held 1% of the trip current short of it. An AC
-* current into y moves x by T/(1+T)/gm of XA1, which gives T. The phase of T
-* can lead, so the margin is taken as the distance from 180 degrees either way.
-xsthi vdd 0 tghi ithhi ibhi dirhi dirbhi sqhi schmitt_trigger
-xm9hi tghi tghi vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
-itrihi tghi 0 9u
-iithhi vdd ithhi 1u
-iibhi vdd ibhi 1u
-iinjhi 0 xsthi.y dc 0 ac 0
-vdirhi dirhi 0 {vdd}
-vdirbhi dirbhi 0 0
-
-xstlo vdd 0 tglo ithlo iblo dirlo dirblo sqlo schmitt_trigger
-xm9lo tglo tglo vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=200.58 ps=200.58
-itrilo tglo 0 3u
-iithlo vdd ithlo 1u
-iiblo vdd iblo 1u
-iinjlo 0 xstlo.y dc 0 ac 0
-vdirlo dirlo 0 0
-vdirblo dirblo 0 {vdd}
-
-.control
-* trip currents, where y crosses x, then 1% back on the held side
-let ihi = -1
-dc itrihi 9.5u 10.7u 10n
-meas dc ihi when v(xsthi.y)=v(xsthi.x) fall=1
-let ihi_held = 0.99 * ihi
-set ihi_s = "$&ihi_held"
-let ilo = -1
-dc itrilo 2.4u 1.8u -5n
-meas dc ilo when v(xstlo.x)=v(xstlo.y) fall=1
-let ilo_held = 1.01 * ilo
-set ilo_s = "$&ilo_held"
-if $ihi_s < 0 or $ilo_s < 0
-  echo "stability: Schmitt trigger trip currents not found"
-  quit 1
-end
-alter itrihi dc = $ihi_s
-alter itrilo dc = $ilo_s
-
-foreach state 1 0
-  op
-  if $state = 1
-    let gsource = @m.xsthi.xa1.msky130_fd_pr__nfet_01v8[gm]
-    alter iinjhi ac = 1
-    alter iinjlo ac = 0
-  else
-    let gsource = @m.xstlo.xa1.msky130_fd_pr__nfet_01v8[gm]
-    alter iinjhi ac = 0
-    alter iinjlo ac = 1
-  end
-  set gs = "$&gsource"
-
-  ac dec 40 1k 10g
-  if $state = 1
-    let closed = $gs * v(xsthi.x)
-  else
-    let closed = $gs * v(xstlo.x)
-  end
-  let gain = closed / (1 - closed)
-  let gain_db = db(gain)
-  let gain_phase = 180 / pi * cph(gain)
-  let scross = -1
-  meas ac scross when gain_db=0 fall=1
-  if scross > 0
-    meas ac phase_at find gain_phase at=scross
-    let wrapped = phase_at - 360 * floor((phase_at + 180) / 360)
-    let margin = 180 - abs(wrapped)
-    let cross_mhz = scross / 1e6
-    echo "phase_margin_deg = $&margin"
-    echo "crossover_mhz = $&cross_mhz"
-  else
-    echo "stability: no unity-gain crossover for the Schmitt trigger in state $state"
-  end
-end
-.endc
 .end

@@ -890,6 +890,64 @@ the first move of x in current mode, so that no node swings hundreds of
 millivolts before the threshold current starts to steer, and to take the
 unit drains and the short cascodes off x.
 
+The Schmitt trigger as built
+----------------------------
+
+The trigger that went in keeps the second cut's comparison node, its clamps
+and its split of the four steered units, and replaces the voltage path of
+the hysteresis by a current one. A second sense device XSG takes its current
+out of the 0.5 uA that holds XON's gate diode XGD, so XON's gate falls and
+the four units leave x as soon as XSG nears 0.2 uA, before any node has to
+swing far. The replica chain holds the clamp XFN below 10 nA at that point
+(XSR is 96 times the sense device), XON is 2 um wide instead of 8 um, and
+the unit cascode XK1 now takes its gate from kn, which removed a bias leg.
+Single runs of the Schmitt testbench on the schematic (signoff sim) gave
+thresholds of 9.85 to 10.05 uA and 1.975 to 2.006 uA, decision delays of
+17.1 to 48.4 ns and 7.1 to 7.9 uA of supply current over the three corners.
+
+These failures were met on the way, in single runs of the same testbench
+on the schematic.
+
+* With XSF's gate held at kn while the current rises, XSF took 0.2 to
+  0.7 uA of the units past XON, and the upper threshold fell to 8.59 to
+  9.85 uA. Its gate is now switched by dir between xr (rising) and kn
+  (falling).
+* The dir edge kicked that gate from 0.870 to 0.957 V, XSF drew 6.4 uA for
+  a moment, and dir toggled twice more at slow_cold. A 2 by 2 um nMOS load
+  on the gate keeps one edge per crossing.
+* With the replica chain at 16 times the sense device, XFN still carried
+  128 nA where XSG fires, and the upper threshold fell to 9.63 uA at
+  fast_hot. At 96 times it carries under 10 nA there.
+* The dir and sq inverters at L = 0.15 um leaked up to 0.8 uA of the
+  supply at fast_hot. They are drawn at L = 0.35 um.
+* A clamp on the sense output y, meant to shorten its swing, either raised
+  the lower threshold to 2.17 uA or drew 8.24 uA, and was dropped. The
+  lower decision, about 40 ns at 2 uA/us, is still set by x falling through
+  the XFD split and then y slewing, as in the second cut.
+
+A review of this trigger in ngspice found two more faults. The testbench
+read both thresholds from the sink current, which also feeds the 100 Mohm
+stand-in resistor on tri_gate, and so read the lower threshold 4 to 10 nA
+low. Held at a fixed current, the lower threshold at slow_cold lay at 2.062
+to 2.066 uA, above its row, because XFD still draws 36 to 41 nA from x at
+the trip while the current falls. The testbench now reads M9's own current
+at each dir edge, and the fixed unit XN1 is drawn 2% narrow (the steered
+units 1.5% wide) to centre both thresholds. The second fault is the
+decision delay over mismatch. At slow_cold the 30 samples give delays of
+-2.9 to 67.6 ns (sigma 10.2 ns), because the level where the clamp XFN
+holds x and the level where XSG fires depend on the match of small devices
+(XSG is 0.84 by 0.5 um, XFN and XHR 1 by 0.15 um). In the slowest sample x
+sat 0.15 V below the firing level at the crossing. Larger devices there
+would add capacitance to x, and this is not mended yet.
+
+Over 30 mismatch samples at slow_cold (signoff sim, schematic) every sample
+gives exactly one sq edge in each crossing, but the thresholds spread with
+sigmas of 0.23 uA (upper) and 0.065 uA (lower), so the three-sigma bands
+span 9.35 to 10.73 uA and 1.83 to 2.23 uA. The copy against M9
+contributes most of it, 1.8% for a half copy of M9's 10 um fingers at L = 1
+um in a DC mirror run of 30 seeds at slow_cold, and a larger copy would load
+tri_gate.
+
 Start-up measurement of a carrier that stops
 --------------------------------------------
 

@@ -225,13 +225,16 @@ pending list of the sign-off configuration.
        68.6 ns), takes 49.9 ns to decide at slow_cold, and leaves 2 of 30
        slow mismatch samples above 9.2 uA of peak to peak.
      - critical
-     - Not built yet. A comparison with no marginal loop. A first cut with
-       a clamped comparison node and an open-loop sense stage is recorded
-       in the design notes; it missed the decision-delay row.
-     - locked row stability (still pending); start-up testbench figure
-       runts (built, at most 0 once the trigger is replaced, 3 at
-       typical today); rows on edges per crossing, threshold mismatch and
-       trigger current not yet; listed as trigger in the pending list
+     - A comparison with no amplifier loop: a half copy of I_tri against
+       1 or 5 uA of threshold units on a clamped node, with the four
+       steered units leaving the node as soon as a sense device starts to
+       conduct. The hysteresis is positive feedback, so the stability
+       testbench measures the follower loops only.
+     - locked row stability; rows startup_runts (0 at every corner),
+       schmitt_edges and schmitt_edges_mismatch (one sq edge per crossing,
+       30 samples at slow_cold), schmitt_upper_threshold_mismatch and
+       schmitt_lower_threshold_mismatch (three sigma, unmet and listed in
+       the pending list), trigger_supply and peak_to_peak_mismatch
    * - R23
      - With the reference missing the carrier runs at about 52 kHz. The
        logic qualified it, kept every bit and raised fault only at code
@@ -254,22 +257,23 @@ pending list of the sign-off configuration.
      - The carrier draws 46.0 uA, of which the Schmitt trigger 20.2 uA
        and the bias DAC 12.1 uA.
      - major
-     - Comes with R22: the new trigger draws at most 8 uA.
-     - locked row supply_current; a row on the trigger's own current not
-       yet; listed under trigger in the pending list
+     - The new trigger draws 7.1 to 7.9 uA over the corners (Schmitt
+       testbench, schematic).
+     - locked row supply_current; row trigger_supply (at most 8 uA at
+       typical)
    * - R26
      - The first loop-free trigger decided in 43 to 81 ns, because its
        comparison node integrates the difference current, which grows at
        the copy's slope, and 30 to 35 fF sat on the node with about 90 mV
        to move.
      - major
-     - Not built yet. At most about 10 fF and 80 mV on the comparison
-       node, every current through a cascode with real gain, and a
-       threshold that steers from the first move of the sense stage. A
-       second cut is recorded in the design notes; it put 24 fF on the
-       node and missed the delay row at the least slope.
-     - not yet: row schmitt_delay at the least and greatest slope on the
-       new trigger; listed as trigger in the pending list
+     - The unit drains sit behind cascodes, the steered units leave the
+       node through a current-mode sense (XSG into XON's gate diode), so
+       the threshold current steers from the first move of the node. A
+       second cut without that sense, recorded in the design notes, put
+       24 fF on the node and missed the delay row at the least slope.
+     - row schmitt_delay at 2 and 5 uA/us at every corner, on the
+       schematic block
    * - R27
      - ``make carrier`` on a fresh clone stopped at once, because the
        carrier testbench simulates the drawn core and nothing had drawn
@@ -282,8 +286,11 @@ pending list of the sign-off configuration.
 
 The changed loop, switch and bias DAC were then given with the
 specification to a reviewer who had no part in them, who worked the
-corners, the turns, power-up and mismatch through them in ngspice. Two
-faults were shown.
+corners, the turns, power-up and mismatch through them in ngspice (rows S2
+and S3). The new Schmitt trigger was reviewed the same way before it was
+drawn (rows S4 and S5). The reviewer also confirmed the threshold spread
+over mismatch that the pending list records, and found no runt at
+power-up, no second edge per crossing and no fault at slope changes.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +320,19 @@ faults were shown.
      - major
      - The copy's cascode in the Schmitt trigger is referred to vdd.
      - row supply_frequency_change
+   * - S4
+     - The new trigger's lower threshold, held at a fixed current at
+       slow_cold, lay at 2.062 to 2.066 uA, while the Schmitt testbench
+       read 2.045 uA from the sink, which also feeds the 100 Mohm stand-in
+       on tri_gate. XFD still draws 36 to 41 nA from x at the trip.
+     - major
+     - The testbench reads M9's own current at each dir edge, and the
+       fixed unit XN1 is drawn 2% narrow.
+     - rows schmitt_lower_threshold and schmitt_upper_threshold
+   * - S5
+     - Over mismatch at slow_cold the new trigger's decision delay reached
+       58.6 ns in one of ten samples (67.6 ns in 30), because the clamp
+       level of x and the firing level of XSG move with small devices.
+     - major
+     - Not mended yet.
+     - none yet; listed as trigger_delay_mismatch in the pending list

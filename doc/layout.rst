@@ -52,7 +52,9 @@ build/layout/luntri_core.gds.
      - SU1 and SU2 over SD1 and SD2, and the dump diode MD
    * - schmitt_trigger
      - schmitt_trigger.tcl
-     - every device of the trigger but XMC
+     - every device of the trigger but XMC: the pMOS row with the logic
+       nMOS row beside it, the nMOS row, and one ring with the sense pair
+       XSE and XSR under the threshold units and XKN
 
 Each row of devices is built by ``mos_row`` in draw.tcl. Every generator
 device gets its gate contacts on top, supply contacts run down to the ring in

@@ -230,7 +230,22 @@ proc mos_row {cell kind supply entries} {
         }
         # a narrow nfet's track would come too close to its gate track
         set level [expr {min($yc + ($count - 1) * $step / 2, $pad_y - 0.55)}]
+        # Two via1 on the contacts of a single short finger leave under
+        # 0.14 um of m1 between them, so the source takes its via 0.75 um
+        # right of the device's centre, at the source riser, over an m1 stub.
+        set shifted ""
+        if {$nf == 1 && $count == 2 && $step == 0 && $l < 0.3} {
+            set shifted [lindex $nets end]
+        }
         foreach net $nets {
+            if {$net eq $shifted} {
+                set x [expr {$centre + 0.75}]
+                rect m1 [expr {$first + $pitch - 0.115}] [expr {$level - 0.115}] $x [expr {$level + 0.115}]
+                via via1 $x $level
+                track [expr {$x - 0.18}] [expr {$x + 0.18}] $level
+                dict lappend pins $net [list [expr {$x - 0.18}] [expr {$x + 0.18}] $level]
+                continue
+            }
             set left ""
             for {set j 0} {$j <= $nf} {incr j} {
                 if {[lindex $contacts $j] ne $net} continue

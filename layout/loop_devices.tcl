@@ -16,9 +16,9 @@ set loop_nmos_devices {
 # The up copy M8C of the current switch is interleaved with M8, one drain
 # contact at a time from the left, with a dummy on either side. M9 sits at
 # the right edge with the Schmitt trigger's copy XMC beside it, in the same
-# orientation. XMC's fingers are 1.7% wider, as in the schematic.
-# M9 and XMC are listed with vdd as the drain, so their outer contacts are
-# sources. A vdd stripe then lies between M9's tri_gate contacts and XMC's xc
+# orientation, five of M9's 10 um fingers.
+# M9 and XMC are listed with vdd as the drain, so both start with a vdd
+# contact. A vdd stripe then lies between M9's tri_gate contacts and XMC's xc
 # contacts, which would otherwise face each other over 10 um.
 set loop_pmos_devices {
     DL   8   2   1  vdd      vdd      vdd
@@ -26,7 +26,7 @@ set loop_pmos_devices {
     DR   8   2   1  vdd      vdd      vdd
     MG1  1   1.5 1  tri_gate guard    vdd
     M9   10  1   10 tri_gate vdd      tri_gate
-    XMC  10.17 1 10 tri_gate vdd      xc
+    XMC  10  1   5  tri_gate vdd      xc
 }
 
 proc loop_nmos {} {
@@ -88,7 +88,7 @@ proc loop_pmos {} {
         }
     }
 
-    # tri_gate: M9's gate track over to XMC's, whose pads sit 0.17 um higher
+    # tri_gate: M9's gate track over to XMC's
     lassign [lindex [dict get $row pins tri_gate] end-1] - m9_right m9_gate_y
     lassign [lindex [dict get $row pins tri_gate] end] xmc_left - xmc_gate_y
     rect m2 [expr {$m9_right - 0.4}] [expr {$m9_gate_y - 0.2}] [expr {$xmc_left + 0.4}] [expr {$xmc_gate_y + 0.2}]

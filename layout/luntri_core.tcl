@@ -129,7 +129,12 @@ proc core {cell} {
     foreach x {5.0 25.0 45.0 65.0 85.0} {
         riser $x $pmos_top m2 [level vdd_rail] m4
     }
-    riser [expr {$switch_x + 7.0}] [pin_y current_switch vdd 1] m2 [pin_y loop_pmos vdd] m2
+    # The pMOS row ends left of the switch's free columns, so the switch
+    # takes vdd from the rail just left of the trigger.
+    lassign [pin current_switch vdd 1] - switch_vdd_end switch_vdd_y
+    set switch_vdd_x [expr {$trigger_left - 0.6}]
+    track $switch_vdd_end [expr {$switch_vdd_x + 0.2}] $switch_vdd_y
+    riser $switch_vdd_x $switch_vdd_y m2 [level vdd_rail] m4
     port vdd m4 0.5 [level vdd_rail]
 
     # vtri: capacitor's middle strip, the array, MG3 and the switch

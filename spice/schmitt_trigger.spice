@@ -1,97 +1,82 @@
 * luntri current-mode Schmitt trigger
+* The transimpedance trigger that came before could not be compensated,
+* because its loop gain and its second pole swept through zero at the trip
+* (design review R22). Here no amplifier loop is left: a half-size copy of
+* I_tri meets 1 or 5 uA of threshold units on a clamped node x, and the four
+* steered units leave x as soon as the sense device XSG starts to conduct,
+* which is positive feedback and gives the hysteresis. The trips are set by
+* the copy ratio and the unit currents, not by bias levels.
 .subckt schmitt_trigger vdd vss tri_gate ith ibias dir dirb sq
 
-* I_tri copy
-XMC xc tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=101.7 L=1 nf=10 ad=29.49 as=29.49 pd=203.98 ps=203.98 ; M9's fingers, 1.7% wider for the lower V_SD
-XMK x kg xc vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; short, so its V_SG sits well below XKB's
+* bias ladder, 0.5 uA legs
+XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA diode
+XNP pb ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPK kn pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKN kn kn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.2 V above the sense trip at every corner
+XKS kg ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKB kg kg vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; dense, leaves the copy 0.2 to 0.4 V of V_SD
 
-* cascode gate
-* The copy's V_SD is the difference of the V_SG of XKB and XMK, both taken
-* from vdd, so it does not follow the supply.
-XKB kg kg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, sets the copy's V_SD with XMK
-XKS kg ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA
+* copy of I_tri
+XMC xc tri_gate vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; five of M9's 10 um fingers
+XMK x kg xc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short, low V_SG at 1.4 V, small drain on x
 
-* threshold mirror, unit 1 uA
-XNR ith ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; i_f near 30, 0.5% unit sigma
-XN2A x ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN2B x ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8A s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8B s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8C s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8D s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8E s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8F s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8G s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
-XN8H s8 ith vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit
+* fixed unit
+XNR ith ith vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1% loss at 0.4 V, 1.6% at 0.3 V
+XN1 t1 ith vss vss sky130_fd_pr__nfet_01v8 W=3.92 L=10 ad=1.14 as=1.14 pd=8.42 ps=8.42 ; 2% narrow against the 40 nA that XFD still draws at the lower trip
+XK1 x kn t1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the unit's 3.8 fF off x
 
-* 8 uA steering
-* The 8 uA is steered to vdd while the current falls instead of being cut off.
-* A cut-off group drops into triode, and its gate charge moves ith by about
-* 15 mV, which then takes microseconds to settle.
-XS8 x dir s8 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.12 V drop at 8 uA at slow_cold, units stay saturated
-XD8 vdd dirb s8 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twin of XS8
+* steered units
+* Separate instances, because a four-finger device falls into another model
+* bin and carried 5.8% more than four single units. They are 1.5% wider than
+* XNR to centre the upper trip.
+XN4A s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
+XN4B s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
+XN4C s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
+XN4D s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
+XON x g s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 fF on x, 12 fF at W = 8 um
+XFD x x s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the copy's excess while the current falls
+XSF vdd sfg s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the units from vdd while the current falls
 
-* dir edge on x
-* A rising dir joins s8, which sat one V_GS below vdd, to x and kicks x up
-* against the new state. The fast feedback pair passed that on as a 3 ns
-* glitch on dir at fast_hot. XKD takes charge back from x as dirb falls.
-XKD x dirb x vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; source and drain both on x
+* XSF gate
+* At kn while the current rises, XSF took 0.2 to 0.7 uA of the units past
+* XON and pulled the upper trip down by up to 14%, so it sits at xr then.
+XSFP sfg dir kn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSFN sfg dir xr vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCS vss sfg vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; without it the dir edge lifts sfg 90 mV and dir toggles again
 
-* gain stage bias
-XNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA diode, 0.63 V at slow_cold
-XNP pb ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA into the pMOS diode
-XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; leaves XNP 0.3 V at slow_cold
-XL1A y pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA load, in halves matching XPB
-XL1B y pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2A z pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twin of the first load
-XL2B z pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* regeneration
+* XSG's current is taken from the 0.5 uA in XGD, which sets XON's gate, so
+* XON hands the units to XSF as soon as XSG nears 0.2 uA.
+XPI g pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD g g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; high enough to keep XON saturated
+XSG gs x vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; fires just above the clamp level
+XSGC g kn gs vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no Miller load on x
 
-* transimpedance stage
-* With no input current the feedback pair carries nothing, so XA1 runs as a
-* diode and holds x and y at the trip level of its twin XA2. The threshold is
-* set by the currents alone, whatever the corner.
-XA1 y x vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on y
-XA2 z y vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XA1
+* clamp of x while the current rises
+XFN vdd vh x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.9 fF on x
+XPH vh pb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHR vh vh xr vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of XFN
+XSR xr xr vss vss sky130_fd_pr__nfet_01v8 W=40.32 L=1 ad=11.69 as=11.69 pd=81.22 ps=81.22 ; 96 times XSE, holds XFN below 10 nA where XSG fires
 
-* feedback pair
-* A single MOS is a poor resistor here, since its source moves to whichever
-* side is higher and it then conducts without limit. In series, the nfet
-* limits the current towards x and the pfet the current away from x, each
-* with its source on the side that stays near x.
-XFBN x rgn m vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak inversion at XGF's V_SG
-XFBP m rgp y m sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a quarter of XGP, keeps the lower delay positive at 5 uA/us
-
-* feedback gates
-* XFBN's gate follows x through XGF, and XFBP's gate hangs on a replica of x,
-* so each runs at a fixed fraction of its bias device's current density.
-XG1 rgn pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA, twin of the loads
-XGF vss x rgn rgn sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; follower, no load on x
-XG2 xr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA into the replica
-XG3 xr pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA3 xr xr vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twin of XA1, 1 uA
-XGP rgp rgp xr xr sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGS rgp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 uA
-
-* clamps of x
-* Off at balance, where y equals x. Past the feedback range they take up to
-* 10 uA, so the threshold units stay saturated and x stays near its trip level.
-XFN vdd y x vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sources 10 uA with y below vdd at slow_cold
-XFP vss y x vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the copy's excess while the current falls
+* sense stage for the logic
+XSE ys x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSC y kn ys vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLS y pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA
 
 * logic level
-XIAP p z vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on z
-XIAN p z vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1P p y vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1N p y vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dir drivers
-XIBP dirb p vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 45 fF load, 2 ns edge at slow_cold
-XIBN dirb p vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XICP dir dirb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same load as dirb
-XICN dir dirb vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* L = 0.35 um, because at fast_hot the short inverters leaked up to 0.8 uA.
+XI2P dir p vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; switch gates and XSFP, XSFN
+XI2N dir p vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XI3P dirb dir vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XI3N dirb dir vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * sq buffer
-XISP q p vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on p
-XISN q p vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XITP sq q vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; flip-flop D pin and 20 fF
-XITN sq q vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4P sq p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; flip-flop D pin and 20 fF
+XI4N sq p vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends schmitt_trigger
