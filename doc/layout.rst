@@ -11,8 +11,8 @@ writes one GDS for each block and for the core under build/layout/, and
 Floorplan
 ---------
 
-The core is 149.7 by 130.7 um (19,567 um2, luntri_core.area_um2 in
-``signoff run signoff/luntri_core.toml --only drc,lvs,pex``). The ramp
+The core is 150.6 by 123.1 um (18,534 um2, luntri_core.area_um2 in
+``signoff run signoff/luntri_core.toml`` on the layout of commit 727f3af). The ramp
 capacitor sits at the bottom left and the common-centroid array at the
 bottom right. The nMOS row of the loop lies over the array, the follower
 compensation over the capacitor, and the pMOS row across the top. The
@@ -83,87 +83,39 @@ Under each device's m2 contact track, every source stripe carries a 3 um
 tall vdd m1 plate over the neighbouring fingers, which keeps the xc track
 from coupling down into the tri_gate fingers. The two devices get the same
 plates. In the netlist of ``signoff extract signoff/luntri_core.toml
-luntri_core`` the coupling from xc to tri_gate is
-5.8 fF, of which 5.5 fF is the gate edge to drain capacitance that Magic
-gives XMC itself (0.55 fF for each of its ten fingers), and the coupling
-from x to xc is 6.8 fF, of which 6.1 fF lies between the interleaved
-contact stripes of XMK. Routing can't remove either device part.
+luntri_core`` at commit 727f3af the coupling from xc to tri_gate is 2.8 fF,
+and x carries 12.1 fF of wiring, of which 0.5 fF to xc, 0.44 fF to g and
+under 0.1 fF each to dir and dirb.
 
-In the trigger, the eleven threshold units form one row with a dummy at each
-end: XN8A, XN8B, XN8C, XN2A, XN8D, XNR, XN8E, XN2B, XN8F, XN8G and XN8H from
-the left. The diode XNR is in the middle and the two x units sit two places
-either side of it, so both groups share its centroid. The loads XG1, XL1A,
-XL2A, XPB, XL2B, XL1B, XG2 and XG3 are neighbours on one gate track, and XA3,
-XA1 and XA2 sit side by side.
+In the trigger, the threshold units form one row with a dummy at each end:
+XN4A, XN4B, XNR, XN1, XN4C and XN4D from the left. The diode XNR and the
+fixed unit XN1 share the middle and the four steered units sit two either
+side, so both groups share one centroid. The replica pairs sit side by side
+in the same orientation: XSG with its cascode XSGC, XFN with XHR, and XON
+with XFD and XSF. XSE and its replica XSR lie side by side along the bottom
+of the units' ring.
 
 Schmitt trigger
 ---------------
 
-The trigger fills x = 100 to 149.8 um and y = 81.5 to 129.2 um of the core.
-From the bottom it holds the pMOS row, with the ring of XMK and the n-wells
-of XGF (rgn), XGP (xr) and XFBP (m) to its right, then a 9 um channel of m4
-trunks, the nMOS row, and the threshold units. The units are 2 by 20 um
-devices turned by 270 degrees, so their gates run up the block. Their
-sources go up to the ring in m1, their drains down to the x and s8 tracks,
-and one m2 track across the middle joins the gate pads.
+The trigger fills the top right corner of the core, from x = 100 um and
+y = 81.5 um. From the bottom it holds the pMOS row (XMK at the left end,
+then the pb loads on one gate track, XSFP and the inverter pfets), the
+logic nMOS row in a ring of its own to the right, a channel of m4 trunks,
+the analog nMOS row, and the ring of the threshold units on top. Every pfet
+has vdd as its body, so the block needs no n-well of its own.
 
-Every net between the two rows has one m4 trunk in the channel. Each device
-terminal gets its own m3 riser, the gate over the middle of the device and
-the drain and source at least 0.75 um to either side, so that the three
-risers of a short device keep the m3 spacing. The gaps in the device tables
-keep the risers of the pMOS row clear of those of the nMOS row. The order
-of the trunks matters: kg, the gate of the copy's cascode, lies between the
-quiet bias trunks xr and rgp, because beside dirb it took a kick at every
-decision that stepped every copy of I_tri, and y has the top track to
-itself.
+Every net between the rows has one m4 trunk in the channel, in the order
+ys, y, sq, p, g, sfg, dir, dirb, xr, kn, vh, kg, pb and x from the bottom.
+x has the top track and a short trunk, with the quiet bias trunks kg and pb
+between it and the nets that swing. XMK, XSG and XSE reach x on one m3
+column at the left edge, and XK1, XON and XFD join it in m2 inside their
+row. g and sfg reach XON and XSF from below and cross x only at right
+angles. xc, dir, dirb and vdd leave the trigger on its left edge, vss at
+the bottom, and ith, ibias and sq at the top.
 
-The trigger's nets end on its edges as follows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Edge
-     - Metal
-     - Position (um)
-   * - xc
-     - left
-     - m4, 0.4 wide, from an m3 riser at x = 98.5
-     - y = 86.1
-   * - dir
-     - left
-     - m4, 0.4 wide
-     - y = 91.7
-   * - dirb
-     - left
-     - m4, 0.4 wide
-     - y = 92.5
-   * - vdd
-     - left
-     - m4 rail, 2 wide
-     - y = 112.6 to 114.6
-   * - vss
-     - bottom
-     - m3, 0.4 wide
-     - x = 139.2
-   * - ibias
-     - top
-     - m3, 0.4 wide, up to the core's edge
-     - x = 112.4
-   * - ith
-     - top
-     - m3, 0.4 wide, up to the core's edge
-     - x = 120.0
-   * - sq
-     - top
-     - m3, 0.4 wide, up to the core's edge
-     - x = 144.4
-
-XMC's gate is M9's gate track, which runs on over XMC's pads 0.17 um higher,
-and its drain xc leaves the pMOS ring on the right in m2. XMK, at L = 0.15
-um with four fingers, is drawn in a ring of its own because the generator
-then puts the gate pads alternately at the top and the bottom. Both pad rows
-get an m1 bar, joined in m2 on the left.
+XMC's gate is M9's gate track, which runs on over XMC's five pads, and its
+drain xc leaves the pMOS row in m2 to the trigger's left edge.
 
 Checks
 ------
@@ -177,11 +129,10 @@ extraction run with
    make layout
    signoff run signoff/luntri_core.toml --only drc,lvs,pex -j 2 -v
 
-In that run the core has no DRC violation, its 79 devices and 11 ports
+In that run the core has no DRC violation, its 73 devices and 11 ports
 match spice/luntri_core.spice with its blocks, and the extracted wiring
-capacitance is 1421 fF (luntri_core.wiring_fF, ``signoff run
-signoff/luntri_core.toml`` at commit d157e47, after the trunks of the
-trigger were reordered). The planted fault
+capacitance is 1328 fF (luntri_core.wiring_fF, ``signoff run
+signoff/luntri_core.toml`` on the layout of commit 727f3af). The planted fault
 fault_centroid_unit wires one M4 pair of the array to M3's drain, and LVS
 must refuse it (``--only lvs,faults``).
 

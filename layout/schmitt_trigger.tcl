@@ -59,14 +59,14 @@ set schmitt_nmos {
 # XNR and the fixed unit XN1 share the middle, the four steered units sit
 # two either side, and a dummy of the steered size closes each end.
 set schmitt_units {
-    4.06 {}   vss
-    4.06 XN4A s4
-    4.06 XN4B s4
+    4.04 {}   vss
+    4.04 XN4A s4
+    4.04 XN4B s4
     4    XNR  ith
-    3.92 XN1  t1
-    4.06 XN4C s4
-    4.06 XN4D s4
-    4.06 {}   vss
+    3.96 XN1  t1
+    4.04 XN4C s4
+    4.04 XN4D s4
+    4.04 {}   vss
 }
 
 # rows of a table, with "gap WIDTH" kept as it is

@@ -23,17 +23,17 @@ XMK x kg xc vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * fixed unit
 XNR ith ith vss vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1% loss at 0.4 V, 1.6% at 0.3 V
-XN1 t1 ith vss vss sky130_fd_pr__nfet_01v8 W=3.92 L=10 ad=1.14 as=1.14 pd=8.42 ps=8.42 ; 2% narrow against the 40 nA that XFD still draws at the lower trip
+XN1 t1 ith vss vss sky130_fd_pr__nfet_01v8 W=3.96 L=10 ad=1.15 as=1.15 pd=8.5 ps=8.5 ; 1% narrow against the 40 nA that XFD still draws at the lower trip
 XK1 x kn t1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the unit's 3.8 fF off x
 
 * steered units
 * Separate instances, because a four-finger device falls into another model
-* bin and carried 5.8% more than four single units. They are 1.5% wider than
+* bin and carried 5.8% more than four single units. They are 1% wider than
 * XNR to centre the upper trip.
-XN4A s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
-XN4B s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
-XN4C s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
-XN4D s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.06 L=10 ad=1.18 as=1.18 pd=8.7 ps=8.7
+XN4A s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=10 ad=1.17 as=1.17 pd=8.66 ps=8.66
+XN4B s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=10 ad=1.17 as=1.17 pd=8.66 ps=8.66
+XN4C s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=10 ad=1.17 as=1.17 pd=8.66 ps=8.66
+XN4D s4 ith vss vss sky130_fd_pr__nfet_01v8 W=4.04 L=10 ad=1.17 as=1.17 pd=8.66 ps=8.66
 XON x g s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5.6 fF on x, 12 fF at W = 8 um
 XFD x x s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the copy's excess while the current falls
 XSF vdd sfg s4 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the units from vdd while the current falls
