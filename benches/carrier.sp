@@ -39,7 +39,9 @@ csq sq 0 20f
 
 .control
 save i(vsense) v(sq) i(vdd)
-tran 10n $&tstop 0 20n
+* A 20 ns step let the trigger's decisions, which take 15 to 50 ns, wander
+* by tens of ns from period to period, so the step is held to 5 ns.
+tran 5n $&tstop 0 5n
 let iout = i(vsense)
 let sq = v(sq)
 let idd = -i(vdd)

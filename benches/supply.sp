@@ -39,7 +39,7 @@ save i(vsense) i(vdd)
 foreach level 1.4 1.8 1.95
   alterparam supply = $level
   reset
-  tran 10n $&tstop 0 20n
+  tran 5n $&tstop 0 5n
   let iout = i(vsense)
   let idd = -i(vdd)
   wrdata supply_{$level}.txt iout idd

@@ -301,7 +301,7 @@ def carrier_deck(corner, temp, code, stop_us, output):
             + "csq sq 0 20f\n"
             + "\n.control\n"
             + "save i(vsense) v(xdut.itun)\n"
-            + f"tran 10n {stop_us:.3f}u 0 20n\n"
+            + f"tran 5n {stop_us:.3f}u 0 5n\n"
             + "let iout = i(vsense)\n"
             + "let itun_v = v(xdut.itun)\n"
             + "set wr_singlescale\n"
