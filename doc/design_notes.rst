@@ -948,6 +948,19 @@ contributes most of it, 1.8% for a half copy of M9's 10 um fingers at L = 1
 um in a DC mirror run of 30 seeds at slow_cold, and a larger copy would load
 tri_gate.
 
+Time step of the carrier testbenches
+------------------------------------
+
+With the new trigger the model testbench stopped at typical and 0 C, because
+no three periods of the carrier agreed within 1%. The carrier deck ran with
+a 20 ns largest time step, and the turns wandered from period to period:
+periods of 4.63 to 4.93 us and peaks of 9.85 to 9.96 uA over the last ten
+periods. The trigger decides within 15 to 50 ns, so a 20 ns step lands
+anywhere in the decision. The same deck at a 5 ns step settled to periods of
+4.798 to 4.806 us and peaks within 2 nA (scratch runs of the model
+testbench's deck, extracted core). The carrier, start-up, supply and model
+testbenches now hold the step to 5 ns, which doubles their run time.
+
 Start-up measurement of a carrier that stops
 --------------------------------------------
 

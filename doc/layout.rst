@@ -12,7 +12,7 @@ Floorplan
 ---------
 
 The core is 150.6 by 123.1 um (18,534 um2, luntri_core.area_um2 in
-``signoff run signoff/luntri_core.toml`` on the layout of commit 727f3af). The ramp
+``signoff run signoff/luntri_core.toml`` on the layout of commit a635851). The ramp
 capacitor sits at the bottom left and the common-centroid array at the
 bottom right. The nMOS row of the loop lies over the array, the follower
 compensation over the capacitor, and the pMOS row across the top. The
@@ -83,7 +83,7 @@ Under each device's m2 contact track, every source stripe carries a 3 um
 tall vdd m1 plate over the neighbouring fingers, which keeps the xc track
 from coupling down into the tri_gate fingers. The two devices get the same
 plates. In the netlist of ``signoff extract signoff/luntri_core.toml
-luntri_core`` at commit 727f3af the coupling from xc to tri_gate is 2.8 fF,
+luntri_core`` at commit a635851 the coupling from xc to tri_gate is 2.8 fF,
 and x carries 12.1 fF of wiring, of which 0.5 fF to xc, 0.44 fF to g and
 under 0.1 fF each to dir and dirb.
 
@@ -132,7 +132,7 @@ extraction run with
 In that run the core has no DRC violation, its 73 devices and 11 ports
 match spice/luntri_core.spice with its blocks, and the extracted wiring
 capacitance is 1328 fF (luntri_core.wiring_fF, ``signoff run
-signoff/luntri_core.toml`` on the layout of commit 727f3af). The planted fault
+signoff/luntri_core.toml`` on the layout of commit a635851). The planted fault
 fault_centroid_unit wires one M4 pair of the array to M3's drain, and LVS
 must refuse it (``--only lvs,faults``).
 
