@@ -110,7 +110,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one ``signoff run signoff/luntri.toml`` at commit
-d157e47, at mid code (32) unless the row says otherwise. Min and max are taken over the three corners,
+00ccc33, at mid code (32) unless the row says otherwise. Min and max are taken over the three corners,
 and over 0 C and 70 C where the conditions say so; typ is the typical
 corner. The source column says what was simulated: the extracted core is
 luntri_core from its Magic layout (capacitance only) with bias_dac and
@@ -131,30 +131,30 @@ extracted core at the same corner.
    * - Frequency
      - 1.8 V, 27 C
      -
-     - 194.3 kHz
+     - 198.2 kHz
      -
      - 190 to 210 kHz
      - carrier, extracted core
    * - Frequency, untrimmed
      - every corner, 0 C and 70 C
-     - 164.2 kHz
-     - 194.3 kHz
-     - 222.9 kHz
+     - 164.5 kHz
+     - 198.2 kHz
+     - 230.7 kHz
      - 140 to 280 kHz
      - carrier, extracted core
    * - Peak to peak of iout
      - every corner, 0 C and 70 C
-     - 8.73 uA
-     - 8.83 uA
-     - 8.89 uA
+     - 8.58 uA
+     - 8.65 uA
+     - 8.71 uA
      - 6.8 to 9.2 uA
      - carrier, extracted core
    * - Duty cycle
      - every corner, 0 C and 70 C
-     - 48.62%
-     - 49.44%
-     - 50.42%
-     - 48.5 to 51.5%
+     - 48.46%
+     - 49.29%
+     - 50.37%
+     - 48.5 to 51.5%, **missed** at fast_hot and 0 C
      - carrier, extracted core
    * - Deviation from a straight line, central 80% of each ramp
      - typical
@@ -166,14 +166,14 @@ extracted core at the same corner.
    * - Supply current
      - 1.8 V, 27 C
      -
-     - 46.0 uA
+     - 32.8 uA
      -
      - at most 60 uA
      - carrier, extracted core
    * - Frequency sigma over mean
      - slow_cold, 30 seeds
      -
-     - 2.45%
+     - 2.16%
      -
      - at most 5%
      - carrier, extracted core
@@ -186,9 +186,9 @@ extracted core at the same corner.
      - carrier, extracted core
    * - Start-up after a 10 us supply ramp
      - every corner
-     - 1.31 us
-     - 2.38 us
-     - 8.08 us
+     - 1.17 us
+     - 2.27 us
+     - 8.05 us
      - at most 20 us
      - startup, extracted core
    * - Phase margin, follower loops
@@ -198,38 +198,31 @@ extracted core at the same corner.
      -
      - at least 45 deg
      - stability, schematic
-   * - Phase margin, Schmitt transimpedance stage
-     - held 1% short of each trip, every corner
-     - 13.4 deg
-     - 18.8 deg
-     - 45.4 deg
-     - at least 45 deg, **missed**
-     - stability, schematic
    * - Trimmed frequency
      - every corner at its own temperature, 0 C and 70 C
-     - 198.34 kHz
-     - 199.72 kHz
-     - 201.07 kHz
+     - 198.64 kHz
+     - 200.91 kHz
+     - 200.91 kHz
      - 196 to 204 kHz
      - model
    * - Time from reset release to done
      - as above
-     - 952 us
-     - 969 us
-     - 1084 us
+     - 955 us
+     - 1059 us
+     - 1077 us
      - at most 1500 us
      - model
    * - Transistor frequency at the chosen code against the model
      - as above
-     - 0.02%
-     - 0.17%
-     - 0.24%
+     - 0.00%
+     - 0.18%
+     - 0.23%
      - at most 3%
      - model and extracted core
    * - Frequency at 1.2 V (stretch)
      - typical
      -
-     - 133.2 kHz
+     - 136.7 kHz
      -
      - 140 to 280 kHz, **missed**
      - carrier, extracted core
@@ -277,65 +270,65 @@ transistors at the chosen code (same run as above).
      - Done
    * - typical
      - 27 C
-     - 194.41 kHz
-     - 34
-     - 199.72 kHz
-     - 199.39 kHz
-     - 0.17%
-     - 969 us
+     - 198.21 kHz
+     - 33
+     - 200.91 kHz
+     - 200.91 kHz
+     - 0.00%
+     - 955 us
    * - typical
      - 0 C
-     - 202.24 kHz
-     - 31
-     - 199.61 kHz
-     - 199.34 kHz
-     - 0.14%
-     - 1084 us
-   * - typical
-     - 70 C
-     - 181.26 kHz
-     - 40
-     - 201.07 kHz
-     - 200.59 kHz
-     - 0.24%
-     - 1000 us
-   * - slow_cold
-     - 0 C
-     - 180.62 kHz
-     - 40
-     - 199.95 kHz
-     - 200.12 kHz
+     - 208.01 kHz
+     - 29
+     - 199.47 kHz
+     - 199.63 kHz
      - 0.08%
-     - 1004 us
+     - 1059 us
+   * - typical
+     - 70 C
+     - 183.41 kHz
+     - 39
+     - 200.77 kHz
+     - 200.40 kHz
+     - 0.18%
+     - 1016 us
+   * - slow_cold
+     - 0 C
+     - 184.92 kHz
+     - 38
+     - 199.87 kHz
+     - 199.76 kHz
+     - 0.05%
+     - 1007 us
    * - slow_cold
      - 70 C
-     - 164.15 kHz
+     - 164.42 kHz
      - 48
-     - 199.54 kHz
-     - 199.27 kHz
-     - 0.14%
+     - 199.44 kHz
+     - 199.00 kHz
+     - 0.22%
      - 1035 us
    * - fast_hot
      - 70 C
-     - 199.74 kHz
-     - 32
-     - 199.69 kHz
-     - 199.74 kHz
-     - 0.02%
-     - 952 us
+     - 203.58 kHz
+     - 31
+     - 200.90 kHz
+     - 200.89 kHz
+     - 0.01%
+     - 1077 us
    * - fast_hot
      - 0 C
-     - 222.95 kHz
-     - 24
-     - 198.34 kHz
-     - 198.54 kHz
-     - 0.10%
-     - 1006 us
+     - 230.48 kHz
+     - 22
+     - 198.64 kHz
+     - 199.10 kHz
+     - 0.23%
+     - 1009 us
 
 No search ended with fault. Model carriers spread from 140 to 280 kHz on
-each corner's own fitted DAC trim to within 1.09% (typical), 0.99%
-(slow_cold) and 0.90% (fast_hot) of 200 kHz, none with fault (row
-trim_range). At typical the model is within 0.24% of the transistors at
+each corner's own fitted DAC trim to within 1.19% (typical), 0.75%
+(slow_cold) and 0.71% (fast_hot) of 200 kHz, none with fault (row
+trim_range). At typical the model is within 0.28% of the transistors at
 codes 16, 32 and 48.
 
 Block figures
@@ -356,37 +349,37 @@ simulate the extracted core, the others one block on its schematic.
      - Source
    * - Reversal of iout within a turn
      - every corner
-     - 0.20%
-     - 0.41%
-     - 0.41%
+     - 0.00%
+     - 0.004%
+     - 0.04%
      - at most 1% of peak to peak
      - carrier, extracted core
    * - Duty cycle over mismatch
      - slow_cold, 30 seeds
-     - 49.35%
+     - 49.44%
      -
-     - 51.04%
+     - 50.90%
      - 48.5 to 51.5%
      - carrier, extracted core
    * - Peak to peak over mismatch
      - slow_cold, 30 seeds
-     - 8.62 uA
+     - 8.31 uA
      -
-     - 9.37 uA
-     - 6.8 to 9.2 uA, **missed** by 2 of 30
+     - 9.07 uA
+     - 6.8 to 9.2 uA
      - carrier, extracted core
    * - Frequency change from 1.4 to 1.95 V
      - typical process, 27 C
      -
-     - 1.38%
+     - 1.90%
      -
      - at most 3%
      - supply, extracted core
    * - Duty cycle at 1.4, 1.8 and 1.95 V
      - typical process, 27 C
-     - 49.37%
+     - 49.15%
      -
-     - 49.66%
+     - 49.67%
      - 48.5 to 51.5%
      - supply, extracted core
    * - Headroom above V_DSsat, I_tri at 13 uA
@@ -398,25 +391,53 @@ simulate the extracted core, the others one block on its schematic.
      - headroom, schematic
    * - Schmitt decision delay, 2 and 5 uA/us
      - every corner
-     - 11.5 ns
-     - 44.2 ns
-     - 49.9 ns
+     - 15.9 ns
+     - 46.4 ns
+     - 48.5 ns
      - at most 50 ns
      - schmitt, schematic
    * - Schmitt upper threshold
      - every corner
-     - 10.06 uA
-     - 10.15 uA
-     - 10.18 uA
+     - 9.830 uA
+     - 9.948 uA
+     - 10.029 uA
      - 9.7 to 10.3 uA
      - schmitt, schematic
    * - Schmitt lower threshold
      - every corner
-     - 1.982 uA
-     - 2.010 uA
-     - 2.032 uA
+     - 1.997 uA
+     - 2.006 uA
+     - 2.028 uA
      - 1.94 to 2.06 uA
      - schmitt, schematic
+   * - Schmitt thresholds over mismatch, 3 sigma about the mean
+     - slow_cold, 30 seeds
+     - 9.33 and 1.858 uA
+     -
+     - 10.70 and 2.248 uA
+     - inside the threshold rows, **missed**
+     - schmitt, schematic
+   * - sq edges in each threshold crossing
+     - every corner, and slow_cold over 30 seeds
+     - 1
+     -
+     - 1
+     - exactly 1
+     - schmitt, schematic
+   * - Schmitt trigger supply current
+     - typical
+     -
+     - 7.58 uA
+     -
+     - at most 8 uA
+     - schmitt, schematic
+   * - sq pulses under 100 ns after the supply passes 90%
+     - every corner
+     -
+     - 0
+     -
+     - 0
+     - startup, extracted core
    * - Tuning DAC DNL, codes 0 to 63
      - every corner
      - 0.008 LSB
@@ -470,10 +491,10 @@ Layout
 ------
 
 The core (loop, switch, Schmitt trigger and the 9 pF capacitor) measures
-149.7 by 130.7 um, 19,567 um² (luntri_core.area_um2 in ``signoff run
-signoff/luntri_core.toml`` at commit d157e47), and passes DRC, LVS and
-extraction there, with its carrier at 180.7 to 199.7 kHz over the three
-corners (row core_frequency, extracted core). doc/layout.rst
+150.6 by 123.1 um, 18,534 um² (luntri_core.area_um2 in ``signoff run
+signoff/luntri_core.toml`` at commit a635851), and passes DRC, LVS and
+extraction there, with its carrier at 186.3 to 205.0 kHz over the three
+corners (row core_frequency, extracted core, 20 ns time step). doc/layout.rst
 describes its floorplan and matching. The trim logic, placed and routed on
 sky130hd by the stock OpenROAD flow, is 131.8 by 131.8 um with 917 cells,
 routed with no violation, with a worst setup slack of 8.59 ns and a worst
@@ -487,13 +508,15 @@ bench of the signoff run of signoff/luntri.toml above).
 Known limitations
 -----------------
 
-Three figures miss their rows and are listed with their attempts in
-signoff/pending and doc/design_notes.rst. The Schmitt trigger's
-transimpedance stage has 13.4 to 27.4 degrees of phase margin close to its
-trips, because the second pole of its loop falls with the clamp current
-there. A 1 nA pulse near the lower trip at typical rings and trips the
-stage, which in the carrier shows only as an earlier decision. Two of 30
-mismatch samples at slow_cold reach 9.37 uA of peak to peak, because the
-extracted load on the trigger's nodes x and y lengthens its decision and
-adds about 0.2 uA to the peak to peak of the extracted core. At 1.2 V (stretch) the carrier runs at 133.2 kHz,
-because M9 alone needs about 1.1 V of V_SG at slow corners.
+Three rows miss and are listed in signoff/pending and doc/design_notes.rst.
+The duty cycle at fast_hot and 0 C is 48.46%, below 48.5%, because the
+trigger's lower decision (about 45 ns there) comes later than its upper one
+(about 15 ns) and the up ramp is steepest near the bottom. Over 30 mismatch
+samples at slow_cold the trigger's thresholds spread with sigmas of about
+2.3% (upper) and 3.3% (lower), mostly the half copy of I_tri against M9,
+so their three-sigma bands leave the threshold rows; the carrier's peak to
+peak over the same samples still holds its row (at most 9.07 uA). The
+trigger's decision delay holds its 50 ns row at the three corners but
+spans -2.9 to 67.6 ns over mismatch at slow_cold (Schmitt testbench,
+schematic). At 1.2 V (stretch) the carrier runs at 136.7 kHz, because M9
+alone needs about 1.1 V of V_SG at slow corners.

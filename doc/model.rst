@@ -140,36 +140,17 @@ Results
 The trimmed frequency, code, done time and agreement at each corner and
 temperature are tabled in the datasheet (section "Trim at every corner and
 temperature"), from the model bench of ``signoff run signoff/luntri.toml``
-at commit d157e47. In that run the judged figures are 198.34 kHz
-(fast_hot, 0 C), 1083.8 us (typical, 0 C) and 0.24% (typical, 70 C),
+at commit 00ccc33. In that run the judged figures are 198.64 kHz
+(fast_hot, 0 C), 1076.8 us (fast_hot, 70 C) and 0.23% (fast_hot, 0 C),
 against 196 to 204 kHz, 1500 us and 3%, and no search ends with fault.
 
-At typical and 27 C the model is within 0.24% of the transistors over the
-trim range (same run; transistors on the extracted core):
+At typical and 27 C the model is within 0.28% of the transistors over the
+trim range (same run; transistors on the extracted core): 0.28% at code 16,
+0.01% at code 32 and 0.16% at code 48.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Transistors
-     - Model
-     - Error
-   * - 16
-     - 150.69 kHz
-     - 150.33 kHz
-     - 0.24%
-   * - 32
-     - 194.41 kHz
-     - 194.39 kHz
-     - 0.01%
-   * - 48
-     - 235.57 kHz
-     - 235.89 kHz
-     - 0.14%
-
-The fitted slopes at typical and 27 C are 3.566 uA/us up and 3.585 uA/us
-down, with I_tun(32) = 1.0006 uA, I_HI = 10.097 uA, I_LO = 2.007 uA,
-T_HI = 145 ns and T_LO = 165 ns. Every fitted value is printed by the
+The fitted slopes at typical and 27 C are 3.582 uA/us up and 3.590 uA/us
+down, with I_tun(32) = 1.0006 uA, I_HI = 9.898 uA, I_LO = 1.992 uA,
+T_HI = 125 ns and T_LO = 193 ns. Every fitted value is printed by the
 testbench under its own name.
 
 The testbench runs one ngspice at a time. Each temperature takes a carrier
@@ -241,9 +222,9 @@ fault (range_faults, row trim_range_faults, none allowed). The fault flags
 of the searches at the corner and at 0 C and 70 C are summed in faults
 (row trim_faults, none allowed).
 
-With the clean DAC the range errors are 1.09% at typical, 0.99% at
-slow_cold and 0.90% at fast_hot, with no fault (``signoff run`` at commit
-d157e47). With the swap applied to a copy at commit ef140fe they were 11.6
+With the clean DAC the range errors are 1.19% at typical, 0.75% at
+slow_cold and 0.71% at fast_hot, with no fault (``signoff run`` at commit
+00ccc33). With the swap applied to a copy at commit ef140fe they were 11.6
 to 12.3% at every corner (``signoff sim signoff/luntri.toml model`` at the
 three corners, model fitted on the extracted core), so fault_dac_bit_swap
 is aimed at trim_range.

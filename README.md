@@ -19,7 +19,7 @@ luntri is a self-calibrating 200 kHz triangular-current carrier for the class-D 
                      └──────────────────────────────────────────────┘
 ```
 
-M4's drain sits under the cascode MC4, so the carrier does not follow the supply, and the steered capacitor currents return to vss through the dump diode MD, outside the loop. The core (loop, switch, Schmitt trigger and capacitor) is drawn in Magic from the kit's device generators, with M1 to M4 and M2B as 8 by 2 um fingers in one common-centroid array. It measures 149.7 by 130.7 um (luntri_core.area_um2 = 19,567 um2 in `signoff run signoff/luntri_core.toml`).
+M4's drain sits under the cascode MC4, so the carrier does not follow the supply, and the steered capacitor currents return to vss through the dump diode MD, outside the loop. The core (loop, switch, Schmitt trigger and capacitor) is drawn in Magic from the kit's device generators, with M1 to M4 and M2B as 8 by 2 um fingers in one common-centroid array. It measures 150.6 by 123.1 um (luntri_core.area_um2 = 18,534 um2 in `signoff run signoff/luntri_core.toml` at commit a635851). The Schmitt trigger compares a half copy of I_tri with 1 or 5 uA of threshold units on a clamped node and holds no amplifier loop: its hysteresis is positive feedback.
 
 ![drawn core](doc/luntri_core.png)
 
@@ -27,29 +27,33 @@ The trim calibration logic (SystemVerilog) holds trim at 32 until sq runs steadi
 
 ## Results
 
-The datasheet's main figures, from one `signoff run signoff/luntri.toml` at commit d157e47 in ngspice and Icarus, at mid code. The carrier, start-up and supply testbenches simulate the extracted core (Magic, capacitance only) with the bias DAC and the output mirror as schematics, so signoff reports them as met on the schematic. The stability testbench simulates schematics. The trim rows run the real-number model fitted to the extracted core. Min and max are over typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.4 V, 0 C) and fast_hot (ff, 1.95 V, 70 C), and over 0 and 70 C where the row says so.
+The datasheet's main figures, from one `signoff run signoff/luntri.toml` at commit 00ccc33 in ngspice and Icarus, at mid code. The carrier, start-up and supply testbenches simulate the extracted core (Magic, capacitance only) with the bias DAC and the output mirror as schematics, so signoff reports them as met on the schematic. The stability testbench simulates schematics. The trim rows run the real-number model fitted to the extracted core. Min and max are over typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.4 V, 0 C) and fast_hot (ff, 1.95 V, 70 C), and over 0 and 70 C where the row says so.
 
 | Parameter | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
-| Frequency, 1.8 V, 27 C | 190 to 210 kHz | | 194.3 kHz | | extracted core |
-| Frequency untrimmed, 0 and 70 C | 140 to 280 kHz | 164.2 kHz | 194.3 kHz | 222.9 kHz | extracted core |
-| Peak to peak of iout | 6.8 to 9.2 uA | 8.73 uA | 8.83 uA | 8.89 uA | extracted core |
-| Duty cycle | 48.5 to 51.5% | 48.62% | 49.44% | 50.42% | extracted core |
+| Frequency, 1.8 V, 27 C | 190 to 210 kHz | | 198.2 kHz | | extracted core |
+| Frequency untrimmed, 0 and 70 C | 140 to 280 kHz | 164.5 kHz | 198.2 kHz | 230.7 kHz | extracted core |
+| Peak to peak of iout | 6.8 to 9.2 uA | 8.58 uA | 8.65 uA | 8.71 uA | extracted core |
+| Duty cycle, corners | 48.5 to 51.5% | 48.86% | 49.29% | 50.09% | extracted core |
+| Duty cycle, 0 and 70 C (own row) | 48.5 to 51.5% | 48.46%, missed | | 50.37% | extracted core |
 | Deviation from a straight line | at most 4% | | 2.15% | | extracted core |
-| Supply current, 1.8 V, 27 C | at most 60 uA | | 46.0 uA | | extracted core |
-| Frequency sigma over mean, 30 seeds | at most 5% | | 2.45% (slow_cold) | | extracted core |
+| Supply current, 1.8 V, 27 C | at most 60 uA | | 32.8 uA | | extracted core |
+| Frequency sigma over mean, 30 seeds | at most 5% | | 2.16% (slow_cold) | | extracted core |
 | Mismatch samples that oscillate | all | | 30 of 30 (slow_cold) | | extracted core |
-| Start-up after a 10 us ramp | at most 20 us | 1.31 us | 2.38 us | 8.08 us | extracted core |
+| Peak to peak over 30 seeds (own row) | 6.8 to 9.2 uA | 8.31 uA | | 9.07 uA | extracted core |
+| Start-up after a 10 us ramp | at most 20 us | 1.17 us | 2.27 us | 8.05 us | extracted core |
+| sq pulses under 100 ns at power-up (own row) | 0 | | 0 | | extracted core |
 | Phase margin, follower loops | at least 45 deg | 68.0 deg | 75.4 deg | | schematic |
-| Phase margin, Schmitt stage | at least 45 deg | 13.4 deg, missed | 18.8 deg | 45.4 deg | schematic |
-| Trimmed frequency | 196 to 204 kHz | 198.34 kHz | 199.72 kHz | 201.07 kHz | model |
-| Reset release to done | at most 1500 us | 952 us | 969 us | 1084 us | model |
-| Transistors against the model at the chosen code | at most 3% | 0.02% | 0.17% | 0.24% | model, extracted core |
+| Schmitt decision delay, 2 and 5 uA/us (own row) | at most 50 ns | 15.9 ns | 46.4 ns | 48.5 ns | schematic |
+| Schmitt trigger supply current (own row) | at most 8 uA | | 7.58 uA | | schematic |
+| Trimmed frequency | 196 to 204 kHz | 198.64 kHz | 200.91 kHz | 200.91 kHz | model |
+| Reset release to done | at most 1500 us | 955 us | 1059 us | 1077 us | model |
+| Transistors against the model at the chosen code | at most 3% | 0.00% | 0.18% | 0.23% | model, extracted core |
 | Logic testbench failures, unknown outputs after reset | 0 | | 0, 0 | | Icarus |
-| Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | | 0, 8.59 ns, 0.114 ns | | OpenROAD |
-| Frequency at 1.2 V (stretch) | 140 to 280 kHz | | 133.2 kHz, missed | | extracted core |
+| Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | | 0, 8.56 ns, 0.111 ns | | OpenROAD |
+| Frequency at 1.2 V (stretch) | 140 to 280 kHz | | 136.7 kHz, missed | | extracted core |
 
-One row of the project's own also misses: the peak to peak over 30 mismatch samples at slow_cold (2 samples above 9.2 uA, worst 9.37 uA, extracted core). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 180.7 to 199.7 kHz over the three corners there. The rows still missed are listed with their attempts in signoff/pending and doc/design_notes.rst. The 300-seed mismatch run and the corner crossings are recorded in doc/design_notes.rst.
+Rows of the project's own that miss: the duty cycle at fast_hot and 0 C (48.46%), and the Schmitt thresholds' three-sigma bands over 30 mismatch samples at slow_cold (9.33 to 10.70 uA and 1.858 to 2.248 uA, schematic). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 186.3 to 205.0 kHz over the three corners there. The rows still missed are listed in signoff/pending and doc/design_notes.rst.
 
 ## Ports
 
