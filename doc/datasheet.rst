@@ -493,8 +493,9 @@ Layout
 The core (loop, switch, Schmitt trigger and the 9 pF capacitor) measures
 150.6 by 123.1 um, 18,534 um² (luntri_core.area_um2 in ``signoff run
 signoff/luntri_core.toml`` at commit a635851), and passes DRC, LVS and
-extraction there, with its carrier at 186.3 to 205.0 kHz over the three
-corners (row core_frequency, extracted core, 20 ns time step). doc/layout.rst
+extraction there, with its carrier at 184.9 to 203.5 kHz over the three
+corners (row core_frequency, extracted core, in the clean-clone CI run at
+commit 9bb951b). doc/layout.rst
 describes its floorplan and matching. The trim logic, placed and routed on
 sky130hd by the stock OpenROAD flow, is 131.8 by 131.8 um with 917 cells,
 routed with no violation, with a worst setup slack of 8.59 ns and a worst

@@ -53,7 +53,7 @@ The datasheet's main figures, from one `signoff run signoff/luntri.toml` at comm
 | Flow violations, setup and hold slack (5% derate) | 0, at least 0 ns | | 0, 8.56 ns, 0.111 ns | | OpenROAD |
 | Frequency at 1.2 V (stretch) | 140 to 280 kHz | | 136.7 kHz, missed | | extracted core |
 
-Rows of the project's own that miss: the duty cycle at fast_hot and 0 C (48.46%), and the Schmitt thresholds' three-sigma bands over 30 mismatch samples at slow_cold (9.33 to 10.70 uA and 1.858 to 2.248 uA, schematic). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 186.3 to 205.0 kHz over the three corners there. The rows still missed are listed in signoff/pending and doc/design_notes.rst.
+Rows of the project's own that miss: the duty cycle at fast_hot and 0 C (48.46%), and the Schmitt thresholds' three-sigma bands over 30 mismatch samples at slow_cold (9.33 to 10.70 uA and 1.858 to 2.248 uA, schematic). The datasheet has every row, the trim at each corner and temperature, a noise estimate and the curves. The drawn core passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/luntri_core.toml`, and its carrier runs at 184.9 to 203.5 kHz over the three corners there (clean-clone CI run at commit 9bb951b). The rows still missed are listed in signoff/pending and doc/design_notes.rst.
 
 ## Ports
 
