@@ -32,7 +32,6 @@ luntri Schmitt trigger: thresholds, decision delay, edges per crossing and suppl
 .csparam vdd_v = {vdd}
 .csparam slope_v = {slope}
 .csparam slope_lo_v = {slope_lo}
-.csparam slow_v = {slow}
 .csparam t1_v = {t1}
 .csparam t2_v = {t2}
 .csparam t4_v = {t4}
@@ -43,8 +42,6 @@ luntri Schmitt trigger: thresholds, decision delay, edges per crossing and suppl
 .csparam t11_v = {t11}
 .csparam t12_v = {t12}
 .csparam tstop_v = {tstop}
-.csparam ia_v = {ia}
-.csparam ic_v = {ic}
 .csparam ipk_v = {ipk}
 
 * supplies
