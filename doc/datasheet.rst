@@ -64,8 +64,11 @@ Ports
      - trim code, CMOS levels of vdd, trim5 the MSB, 32 is mid code
    * - iout
      - output
-     - triangular current, 2 to 10 uA, sourced into the PWM comparator's
-       input between 0.3 V and vdd - 0.45 V
+     - triangular current, sourced into the PWM comparator's input between
+       0.3 V and vdd - 0.45 V. It turns near 10 uA at the top and below 2 uA
+       at the bottom, because the ramp runs on past each Schmitt threshold
+       while the trigger decides and the switch reverses. Its peak to peak
+       is given under Electrical characteristics.
    * - sq
      - output
      - CMOS square, high while the current rises

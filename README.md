@@ -63,7 +63,7 @@ Rows of the project's own that miss: the duty cycle at fast_hot and 0 C (48.46%)
 | vss | ground | |
 | iref | input | 1 uA reference, drawn out of the pin |
 | trim0 to trim5 | input | trim code, trim5 the MSB, 32 is mid code |
-| iout | output | triangular current, 2 to 10 uA, into the PWM comparator's input |
+| iout | output | triangular current into the PWM comparator's input. It turns near 10 uA at the top and below 2 uA at the bottom, because the ramp runs on past each Schmitt threshold while the trigger decides and the switch reverses. Its peak to peak is given under Results. |
 | sq | output | CMOS square, high while the current rises |
 
 ## Set-up
